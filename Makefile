@@ -1,0 +1,49 @@
+# rico_dsm build and simulation targets
+
+KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/modulator.toml
+JOBS ?= $(shell nproc)
+
+export PDK := ihp-sg13g2
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
+
+.PHONY: netlist typ corners mc wake amp pd test signoff clean
+
+netlist: $(NETLISTS)
+
+# Netlist each leaf cell; xschem exits 1 with no netlist when HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(KIT_XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@ && ! grep -q 'IS MISSING' $@
+
+# Whole modulator at -0.5, 0 and +0.5 FS
+typ: netlist
+	signoff sim $(CONFIG) modulator --corner tt -j $(JOBS)
+
+corners: netlist
+	signoff sim $(CONFIG) modulator --corner tt,ss_cold,ff_hot -j $(JOBS)
+
+# Fixed-seed offset runs
+mc: netlist
+	signoff sim $(CONFIG) offset --corner tt --samples 30 -j $(JOBS)
+
+wake: netlist
+	signoff sim $(CONFIG) wake --corner tt,ss_cold,ff_hot -j $(JOBS)
+
+amp: netlist
+	signoff sim $(CONFIG) amp --corner tt,ss_cold,ff_hot -j $(JOBS)
+
+pd: netlist
+	signoff sim $(CONFIG) pd --corner ff_hot
+
+test:
+	tclsh tests/measure_test.tcl
+
+signoff: netlist
+	signoff run $(CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build

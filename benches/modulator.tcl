@@ -1,0 +1,127 @@
+# Whole-modulator conversion run
+
+source [file join [file dirname [info script]] .. tcl trace.tcl]
+
+# Read the corner
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_XIN} {
+    if {![info exists env($name)]} {
+        puts stderr "modulator: $name is not set"
+        exit 1
+    }
+}
+set root [file normalize [file join [file dirname [info script]] ..]]
+set vdd $env(SIGNOFF_VDD)
+set xin $env(SIGNOFF_XIN)
+set folder $env(SIGNOFF_DIR)
+puts "modulator: corner $env(SIGNOFF_CORNER), x = $xin"
+
+# Timing: PD falls mid-cycle, the hold takes about 8 cycles, then 512 decisions
+set period 1e-6
+set pd_fall 2.3e-6
+set cycles 512
+set stop [expr {$pd_fall + 14e-6 + ($cycles + 1) * $period}]
+set power_from 20e-6
+set power_to [expr {$power_from + 480e-6}]
+
+# Write the deck
+set deck [file join $folder modulator.sp]
+set channel [open $deck w]
+puts $channel "* rico_dsm conversion at x = $xin
+.include \"$env(SIGNOFF_HEADER)\"
+.include \"$env(SIGNOFF_NETLIST)\"
+.include \"$root/spice/rico_dsm.spice\"
+.param xin=$xin
+
+* supplies, references and inputs through the source impedance
+vdd vdd 0 {vdd}
+vrefp vrefp_s 0 {vrefp}
+vrefn vrefn_s 0 {vrefn}
+vcm vcm_s 0 {vcm}
+vinp inp_s 0 {vcm + xin * (vrefp - vrefn) / 2}
+vinn inn_s 0 {vcm - xin * (vrefp - vrefn) / 2}
+rrefp vrefp_s vrefp {rsrc}
+rrefn vrefn_s vrefn {rsrc}
+rcm vcm_s vcm {rsrc}
+rinp inp_s inp {rsrc}
+rinn inn_s inn {rsrc}
+
+* bias current that stops at VDD
+bibias vdd ibias i = {ibias} * (1 - exp(-max(v(vdd) - v(ibias), 0) / 0.05))
+
+* clock and power-down through the source impedance
+vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
+vpd pd_s 0 pwl(0 {vdd} $pd_fall {vdd} [expr {$pd_fall + 1e-9}] 0)
+rclk clk_s clk {rsrc}
+rpd pd_s pd {rsrc}
+
+* the macro, with a pin load on its outputs
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd bit rdy rico_dsm
+cbit bit 0 50f
+crdy rdy 0 50f
+
+.save v(bit) v(rdy) i(vdd) i(vrefp) i(vrefn) i(vcm)
+.tran 10n $stop 0 20n
+.control
+run
+rusage all
+meas tran t_rdy when v(rdy)=[expr {$vdd / 2}] rise=1
+meas tran i_vdd avg i(vdd) from=$power_from to=$power_to
+meas tran i_vrefp avg i(vrefp) from=$power_from to=$power_to
+meas tran i_vrefn avg i(vrefn) from=$power_from to=$power_to
+meas tran i_vcm avg i(vcm) from=$power_from to=$power_to
+wrdata [file join $folder bit.txt] v(bit)
+.endc
+.end"
+close $channel
+
+# Run ngspice
+set log [file join $folder modulator.log]
+if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    puts stderr "modulator: ngspice failed: $message"
+    exit 1
+}
+set channel [open $log r]
+set text [read $channel]
+close $channel
+foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)failed}} {
+    if {[regexp $pattern $text line]} {
+        puts stderr "modulator: ngspice reported '$line', see $log"
+        exit 1
+    }
+}
+
+# Pick the measured values
+proc measured {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        puts stderr "modulator: no value for $name"
+        exit 1
+    }
+    return $value
+}
+set t_rdy [measured $text t_rdy]
+if {![regexp -line {Total analysis time \(seconds\) = (\S+)} $text -> cpu]} {
+    puts stderr "modulator: ngspice printed no analysis time"
+    exit 1
+}
+
+# Sample BIT late in each phase 2, from the first decision on
+set start [expr {floor($t_rdy / $period + 0.02) * $period + 0.9 * $period}]
+if {$start + $cycles * $period > $stop} {
+    puts stderr "modulator: RDY rose at $t_rdy, too late for $cycles bits"
+    exit 1
+}
+set bits [trace::bits [trace::read [file join $folder bit.txt]] $start $period $cycles [expr {$vdd / 2}]]
+set density [trace::density $bits]
+set error [expr {abs($density - (1 + $xin) / 2) * 100}]
+
+# Power into VDD and the reference pins
+set power 0
+foreach {source volts} [list vdd $vdd vrefp $env(SIGNOFF_VREFP) vrefn $env(SIGNOFF_VREFN) vcm $env(SIGNOFF_VCM)] {
+    set power [expr {$power - $volts * [measured $text i_$source]}]
+}
+
+puts [format "rdy_us = %.3f" [expr {$t_rdy * 1e6}]]
+puts [format "density = %.5f" $density]
+puts "cpu_s = $cpu"
+puts [format "density_err_pct = %.4f" $error]
+puts [format "power_uw = %.4f" [expr {$power * 1e6}]]

@@ -1,0 +1,55 @@
+* rico_dsm input offset from a 64-cycle integrator run
+.include ../build/netlist/sc_int1.spice
+.include ../build/netlist/sc_int2.spice
+.include ../build/netlist/ota.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/phase_gen.spice
+.include ../build/netlist/dac_ctrl.spice
+
+* supplies, references and a zero input through the source impedance
+vdd vdd 0 {vdd}
+vrefp vrefp_s 0 {vrefp}
+vrefn vrefn_s 0 {vrefn}
+vcm vcm_s 0 {vcm}
+rrefp vrefp_s vrefp {rsrc}
+rrefn vrefn_s vrefn {rsrc}
+rcm vcm_s vcm {rsrc}
+rinp vcm_s inp {rsrc}
+rinn vcm_s inn {rsrc}
+bibias vdd ibias i = {ibias} * (1 - exp(-max(v(vdd) - v(ibias), 0) / 0.05))
+
+* clock, run and hold; held for two cycles, then running
+vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
+vrun run_s 0 pwl(0 0 {2 / fclk} 0 {2 / fclk + tedge} {vdd})
+vhold hold_s 0 pwl(0 {vdd} {2 / fclk} {vdd} {2 / fclk + tedge} 0)
+rclk clk_s clk {rsrc}
+rrun run_s run {rsrc}
+rhold hold_s hold {rsrc}
+
+* forced bit pattern 1100, changing in phase 1
+vd d_s 0 pulse(0 {vdd} {2.25 / fclk} {tedge} {tedge} {2 / fclk - tedge} {4 / fclk})
+vdb db_s 0 pulse({vdd} 0 {2.25 / fclk} {tedge} {tedge} {2 / fclk - tedge} {4 / fclk})
+rd d_s d {rsrc}
+rdb db_s db {rsrc}
+
+* the two integrators with their amplifier, phases and DAC control
+xphase clk run p1 p1e p2 p2e ckc vdd 0 phase_gen
+xdac d db p2 selp seln vdd 0 dac_ctrl
+xbias ibias 0 vbn vdd 0 bias
+xint1 inp inn vrefp vrefn vcm vip vin selp seln p1 p1e p2e hold vdd 0 sc_int1
+xint2 vip vin aip ain v2p v2n vcm vcm p1 p1e p2 p2e hold vdd 0 sc_int2
+xota aip ain v2p v2n vcm vbn 0 vdd 0 ota
+
+* comparator input load
+ccmpp v2p 0 10f
+ccmpn v2n 0 10f
+cckc ckc 0 10f
+
+.save v(vip) v(vin) v(v2p) v(v2n) v(d)
+.tran 2n {68 / fclk} 0 5n
+.control
+run
+wrdata vi.txt v(vip)-v(vin)
+wrdata v2.txt v(v2p)-v(v2n)
+wrdata d.txt v(d)
+.endc

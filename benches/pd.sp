@@ -1,0 +1,78 @@
+* rico_dsm power-down current
+.include ../spice/rico_dsm.spice
+.include ../build/netlist/wake_ctrl.spice
+.include ../build/netlist/phase_gen.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/ota.spice
+.include ../build/netlist/sc_int1.spice
+.include ../build/netlist/sc_int2.spice
+.include ../build/netlist/comparator.spice
+.include ../build/netlist/dac_ctrl.spice
+
+* supplies, references and a mid-scale input through the source impedance
+vdd vdd 0 {vdd}
+vrefp vrefp_s 0 {vrefp}
+vrefn vrefn_s 0 {vrefn}
+vcm vcm_s 0 {vcm}
+vinp inp_s 0 {vcm + 0.1}
+vinn inn_s 0 {vcm - 0.1}
+rrefp vrefp_s vrefp {rsrc}
+rrefn vrefn_s vrefn {rsrc}
+rcm vcm_s vcm {rsrc}
+rinp inp_s inp {rsrc}
+rinn inn_s inn {rsrc}
+vib vib 0 {vdd}
+bibias vib ibias i = {ibias} * (1 - exp(-max(v(vib) - v(ibias), 0) / 0.05))
+
+* converting from 2 us to 30 us, or held in power-down throughout
+.param pd_hold = 0
+vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
+vpd pd_s 0 pulse({vdd} {vdd * pd_hold} 2u {tedge} {tedge} 28u 1)
+rclk clk_s clk {rsrc}
+rpd pd_s pd {rsrc}
+
+* PMOS tail gate forced for the first microsecond, or left alone
+.param force_on = 0 tail_high = 0
+vforce force 0 {vdd * tail_high}
+vforce_on force_on 0 pwl(0 {force_on} 1u {force_on} {1u + tedge} 0)
+sforce force xdut.xota.cmfb force_on 0 force_switch
+.model force_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
+
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd bit rdy rico_dsm
+cbit bit 0 50f
+crdy rdy 0 50f
+
+.save i(vdd) i(vrefp) i(vrefn) i(vcm) i(vinp) i(vinn) i(vib)
+.tran 2n 55u 0 10n
+.control
+echo "running: power-down entered from conversion"
+run
+let supply = -(i(vdd) + i(vrefp) + i(vrefn) + i(vcm) + i(vinp) + i(vinn) + i(vib))
+meas tran ipd_conversion avg supply from=50u to=55u
+
+echo "running: held in power-down, tail gate started at VSS"
+alterparam pd_hold = 1
+alterparam force_on = 1
+alterparam tail_high = 0
+reset
+run
+let supply = -(i(vdd) + i(vrefp) + i(vrefn) + i(vcm) + i(vinp) + i(vinn) + i(vib))
+meas tran ipd_tail_vss avg supply from=50u to=55u
+
+echo "running: held in power-down, tail gate started at VDD"
+alterparam tail_high = 1
+reset
+run
+let supply = -(i(vdd) + i(vrefp) + i(vrefn) + i(vcm) + i(vinp) + i(vinn) + i(vib))
+meas tran ipd_tail_vdd avg supply from=50u to=55u
+
+let worst = tran1.ipd_conversion
+if tran2.ipd_tail_vss > worst
+  let worst = tran2.ipd_tail_vss
+end
+if tran3.ipd_tail_vdd > worst
+  let worst = tran3.ipd_tail_vdd
+end
+let ipd = 1e9 * worst
+echo "ipd_na = $&ipd"
+.endc

@@ -1,0 +1,46 @@
+* rico_dsm wake-up after a power-down release
+.include ../spice/rico_dsm.spice
+.include ../build/netlist/wake_ctrl.spice
+.include ../build/netlist/phase_gen.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/ota.spice
+.include ../build/netlist/sc_int1.spice
+.include ../build/netlist/sc_int2.spice
+.include ../build/netlist/comparator.spice
+.include ../build/netlist/dac_ctrl.spice
+
+* supplies, references and a +0.5 FS input through the source impedance
+.param xin = 0.5
+vdd vdd 0 {vdd}
+vrefp vrefp_s 0 {vrefp}
+vrefn vrefn_s 0 {vrefn}
+vcm vcm_s 0 {vcm}
+vinp inp_s 0 {vcm + xin * (vrefp - vrefn) / 2}
+vinn inn_s 0 {vcm - xin * (vrefp - vrefn) / 2}
+rrefp vrefp_s vrefp {rsrc}
+rrefn vrefn_s vrefn {rsrc}
+rcm vcm_s vcm {rsrc}
+rinp inp_s inp {rsrc}
+rinn inn_s inn {rsrc}
+bibias vdd ibias i = {ibias} * (1 - exp(-max(v(vdd) - v(ibias), 0) / 0.05))
+
+* clock; PD falls mid-cycle at 5.3 us after a power-down long enough to drain the bias
+vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
+vpd pd_s 0 pwl(0 {vdd} 5.3u {vdd} {5.3u + tedge} 0)
+rclk clk_s clk {rsrc}
+rpd pd_s pd {rsrc}
+
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd bit rdy rico_dsm
+cbit bit 0 50f
+crdy rdy 0 50f
+
+* hold, then 1280 decisions
+.save v(bit) v(rdy) v(xdut.v2p) v(xdut.v2n) @n.xdut.xota.xm6.nsg13_lv_nmos[ids]
+.tran 2n 1300u 0 10n
+.control
+run
+wrdata bit.txt v(bit)
+wrdata rdy.txt v(rdy)
+wrdata cm.txt (v(xdut.v2p) + v(xdut.v2n)) / 2
+wrdata tail.txt @n.xdut.xota.xm6.nsg13_lv_nmos[ids]
+.endc

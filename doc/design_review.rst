@@ -1,0 +1,125 @@
+Design review of rico_dsm
+=========================
+
+The plan was reviewed twice before and during the first circuit work. Each row below is a
+fault that a reviewer showed with a concrete case, the fix taken, and the test or run that
+covers it. Rows R1 to R4 come from the second review, which was done by reading the plan and
+the specification only; each of its cases was then checked against the circuit as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 1
+     - Input sampled on the Cs top plate while the DAC stepped the bottom plate, so about
+       1 fF of switch and wire capacitance on the top plate weighed the input by
+       1 + Ctp/Cs against the reference (1.2 to 2.7 %FS at 0.5 FS).
+     - serious
+     - The input and the DAC act on the same outer plate. The inner plate sits on VCM in
+       phase 1, opens first on P1E and shares into Ci in phase 2.
+     - charge bench (ratio_err_pct, limit 0.2 %); density_typ and density_corners.
+     - yes
+   * - 2
+     - Cs2 of 6.25 fF with the kit's 4 nm width variation left about 1.5 mV of switch
+       charge offset at the input, 5.4 mV 3-sigma with the amplifier.
+     - serious
+     - Capacitors scaled to Cs 50 fF, Ci 2 pF, Cs2 12.5 fF, Cf 25 fF, and pair areas of
+       60 um2 (NMOS) and 20 um2 (PMOS).
+     - offset bench with 30 seeds; split run with mismatch only in the sc_int2 switches,
+       recorded in the design notes.
+     - yes
+   * - 3
+     - PD falling closed the bias path and started the clocks together, so the loop ran
+       on a stale bit with no amplifier current (1.2 to 2.4 %FS step after wake-up).
+     - serious
+     - wake_ctrl holds the loop for 8 cycles after PD falls, with Ci and Cf reset and no
+       reference connected, and releases it on a rising clock edge.
+     - wake bench at every corner; latch started at each value at tt (design notes);
+       planted fault that releases the loop at PD falling.
+     - bench yes, fault no
+   * - 4
+     - In power-down only VBN and VBP were clamped, so the CMFB output kept the PMOS tail
+       on and about 0.5 uA flowed at ff_hot.
+     - serious
+     - PD pulls every bias gate to its off rail, the PMOS tail gate included.
+     - pd bench from conversion and from the tail gate started at VSS and at VDD.
+     - yes
+   * - 5
+     - With the amplifier inputs at 0.6 V the stack at ss_cold left the PMOS tail 10 to
+       30 mV.
+     - moderate
+     - Superseded by R1. The amplifier inputs rest at VCM, and the NMOS pair (2/30 um)
+       has a low VGS, so both tails keep their headroom.
+     - amp bench prints both tail voltages at every corner.
+     - yes
+   * - 6
+     - The DAC mapping and the second integrator's polarity were not fixed, so a single
+       sign error gives a stuck bit stream.
+     - moderate
+     - D high puts VREFP on the P-side outer plate, both integrators invert, and D is
+       high when V2P > V2N.
+     - charge bench with D held high at zero input: Vi rises by about alpha times 0.5 V
+       a cycle and V2 falls. The review stated the opposite direction, which would be
+       positive feedback under the loop equation; the equation was followed.
+     - yes
+   * - 7
+     - A Hann window reads a perfect 1 kHz tone in 2^16 points at 41.8 dB.
+     - moderate
+     - Four-term Blackman-Harris window, tone taken as +-4 bins, bins 0 to 4 left out.
+     - known-answer tests of the Tcl FFT.
+     - no (model not built)
+   * - 8
+     - A free-running word counter lets the first valid word hold up to 125 power-down
+       bits.
+     - moderate
+     - The decimator synchronises rdy, starts its count at the first decision and raises
+       valid on the third word.
+     - decimator bench releasing rdy at each of the 128 counter phases.
+     - no (decimator not built)
+   * - 9
+     - At 6 CPU-minutes per 512 cycles the rows need up to 233 CPU-minutes, and a long wake
+       run can pass a bench time-out.
+     - moderate
+     - CPU time of one 512-cycle run measured on the first whole netlist, TMAX set in every
+       long deck, wake run kept to the hold plus 1280 cycles with its own minutes.
+     - modulator bench prints cpu_s; CI prints the time of each part.
+     - yes
+   * - R1
+     - A VCMI of VGSn + 0.15 V puts the PMOS pair in triode at ff_hot (simulated: PMOS
+       VSD of -12 mV with the output at 0.7 V).
+     - serious
+     - The replica is dropped and the amplifier inputs rest at VCM. At ff_hot the PMOS
+       pair then keeps 97 mV with the output at 0.7 V.
+     - amp bench at ff_hot and ss_cold.
+     - yes
+   * - R2
+     - The first valid decimator word after a sleep entered mid-word, without rst_n,
+       holds integrator state from before the sleep.
+     - moderate
+     - The decimator is to clear its integrators, combs and word counter while the
+       synchronised rdy is low.
+     - decimator bench checks the first valid word after a second sleep without rst_n.
+     - no (decimator not built)
+   * - R3
+     - The park switches hold the output common mode during the hold, so a wake-up time
+       taken as the first entry into the band can pass while the CMFB is still settling.
+     - moderate
+     - The wake-up time is the latest of the first decision and the last cycle at which
+       the tail current or the output common mode lies outside its band, searched to the
+       end of the record.
+     - wake bench and the wake_relapse case of the measurement tests.
+     - yes
+   * - R4
+     - The drawn core has no sign-off configuration of its own, so CI would never judge
+       its layout.
+     - moderate
+     - A second configuration of kind analog for the core, running the amplifier and
+       integrator benches on its extracted netlist, with the layout fault.
+     - signoff run on that configuration.
+     - no (core not drawn)

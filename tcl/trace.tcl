@@ -1,0 +1,82 @@
+# Waveform traces and bit density
+
+namespace eval trace {}
+
+# Read the two columns that ngspice's wrdata writes for one vector
+proc trace::read {path} {
+    if {![file readable $path]} {
+        error "trace file $path is missing"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set times {}
+    set values {}
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != 2
+                || ![regexp $number [lindex $fields 0]]
+                || ![regexp $number [lindex $fields 1]]} {
+            error "trace file $path has a line that is not two numbers: '$line'"
+        }
+        lappend times [lindex $fields 0]
+        lappend values [lindex $fields 1]
+    }
+    if {[llength $times] < 2} {
+        error "trace file $path holds fewer than two points"
+    }
+    return [list $times $values]
+}
+
+# Linear interpolation at time t; the trace must cover t
+proc trace::at {trace t} {
+    lassign $trace times values
+    set last [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times $last]} {
+        error "time $t lies outside the trace"
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Sample a logic trace once a period, starting at start
+proc trace::bits {trace start period count threshold} {
+    if {$count < 1 || $period <= 0} {
+        error "bit sampling needs a positive count and period"
+    }
+    set bits {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend bits [expr {[trace::at $trace [expr {$start + $k * $period}]] > $threshold ? 1 : 0}]
+    }
+    return $bits
+}
+
+# Share of ones in a list of bits
+proc trace::density {bits} {
+    if {[llength $bits] == 0} {
+        error "no bits to take a density of"
+    }
+    set ones 0
+    foreach bit $bits {
+        incr ones $bit
+    }
+    return [expr {double($ones) / [llength $bits]}]
+}

@@ -1,0 +1,123 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -400 0 0 {name=p1 lab=V2P}
+C {ipin.sym} -600 -380 0 0 {name=p2 lab=V2N}
+C {ipin.sym} -600 -360 0 0 {name=p3 lab=CKC}
+C {ipin.sym} -600 -340 0 0 {name=p4 lab=HOLD}
+C {opin.sym} -560 -320 0 0 {name=p5 lab=D}
+C {opin.sym} -560 -300 0 0 {name=p6 lab=DB}
+C {iopin.sym} -600 -280 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -600 -260 0 0 {name=p8 lab=VSS}
+T {reset PMOS, minimum size, CKC low precharges all four nodes} -360 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -200 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -300 -230 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} -340 -200 0 0 {name=l2 lab=CKC}
+C {lab_pin.sym} -300 -170 0 0 {name=l3 lab=xn}
+C {lab_pin.sym} -300 -200 0 0 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -230 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} -220 -200 0 0 {name=l6 lab=CKC}
+C {lab_pin.sym} -180 -170 0 0 {name=l7 lab=outn}
+C {lab_pin.sym} -180 -200 0 0 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=CKC}
+C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=outp}
+C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -200 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -230 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 300 -200 0 0 {name=l14 lab=CKC}
+C {lab_pin.sym} 340 -170 0 0 {name=l15 lab=xp}
+C {lab_pin.sym} 340 -200 0 0 {name=l16 lab=VDD}
+T {latch pairs at L = 0.3 um, small for low node capacitance} -100 -280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -200 0 0 {name=M5 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -60 -230 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} -100 -200 0 0 {name=l18 lab=outp}
+C {lab_pin.sym} -60 -170 0 0 {name=l19 lab=outn}
+C {lab_pin.sym} -60 -200 0 0 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -200 0 0 {name=M6 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -230 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 60 -200 0 0 {name=l22 lab=outn}
+C {lab_pin.sym} 100 -170 0 0 {name=l23 lab=outp}
+C {lab_pin.sym} 100 -200 0 0 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 -60 0 0 {name=M3 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 -90 0 0 {name=l25 lab=outn}
+C {lab_pin.sym} -100 -60 0 0 {name=l26 lab=outp}
+C {lab_pin.sym} -60 -30 0 0 {name=l27 lab=xn}
+C {lab_pin.sym} -60 -60 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -60 0 0 {name=M4 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 -90 0 0 {name=l29 lab=outp}
+C {lab_pin.sym} 60 -60 0 0 {name=l30 lab=outn}
+C {lab_pin.sym} 100 -30 0 0 {name=l31 lab=xp}
+C {lab_pin.sym} 100 -60 0 0 {name=l32 lab=VSS}
+T {input pair, W*L = 0.8 um2 for 10 fF input load and 6 mV offset sigma} 160 60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 80 0 0 {name=M1 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 50 0 0 {name=l33 lab=xn}
+C {lab_pin.sym} -100 80 0 0 {name=l34 lab=V2P}
+C {lab_pin.sym} -60 110 0 0 {name=l35 lab=tail}
+C {lab_pin.sym} -60 80 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 80 0 0 {name=M2 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 50 0 0 {name=l37 lab=xp}
+C {lab_pin.sym} 60 80 0 0 {name=l38 lab=V2N}
+C {lab_pin.sym} 100 110 0 0 {name=l39 lab=tail}
+C {lab_pin.sym} 100 80 0 0 {name=l40 lab=VSS}
+T {tail at L = 0.13 um and narrow, since a short NMOS leaks least in power-down} 60 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l41 lab=tail}
+C {lab_pin.sym} -20 220 0 0 {name=l42 lab=CKC}
+C {lab_pin.sym} 20 250 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 20 220 0 0 {name=l44 lab=VSS}
+T {buffers keep the latch load independent of the stored bit} 360 -300 0 0 0.3 0.3 {}
+C {inv.sym} 400 -150 0 0 {name=x1}
+C {lab_pin.sym} 360 -150 0 0 {name=l45 lab=outn}
+C {lab_pin.sym} 440 -150 0 0 {name=l46 lab=set}
+C {lab_pin.sym} 400 -180 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 400 -120 0 0 {name=l48 lab=VSS}
+C {inv.sym} 400 -50 0 0 {name=x2}
+C {lab_pin.sym} 360 -50 0 0 {name=l49 lab=outp}
+C {lab_pin.sym} 440 -50 0 0 {name=l50 lab=reset}
+C {lab_pin.sym} 400 -80 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 400 -20 0 0 {name=l52 lab=VSS}
+T {HOLD presets q = 1 and leaves every high node on a stack of two off NMOS} 360 40 0 0 0.3 0.3 {}
+C {nor2.sym} 520 -150 0 0 {name=x3}
+C {lab_pin.sym} 480 -160 0 0 {name=l53 lab=set}
+C {lab_pin.sym} 480 -140 0 0 {name=l54 lab=HOLD}
+C {lab_pin.sym} 560 -150 0 0 {name=l55 lab=setb}
+C {lab_pin.sym} 520 -180 0 0 {name=l56 lab=VDD}
+C {lab_pin.sym} 520 -120 0 0 {name=l57 lab=VSS}
+C {nand2.sym} 520 -50 0 0 {name=x4}
+C {lab_pin.sym} 480 -60 0 0 {name=l58 lab=reset}
+C {lab_pin.sym} 480 -40 0 0 {name=l59 lab=reset}
+C {lab_pin.sym} 560 -50 0 0 {name=l60 lab=resetb}
+C {lab_pin.sym} 520 -80 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 520 -20 0 0 {name=l62 lab=VSS}
+T {SR latch, holds through reset} 600 -220 0 0 0.3 0.3 {}
+C {nand2.sym} 640 -150 0 0 {name=x5}
+C {lab_pin.sym} 600 -160 0 0 {name=l63 lab=setb}
+C {lab_pin.sym} 600 -140 0 0 {name=l64 lab=qb}
+C {lab_pin.sym} 680 -150 0 0 {name=l65 lab=q}
+C {lab_pin.sym} 640 -180 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 640 -120 0 0 {name=l67 lab=VSS}
+C {nand2.sym} 640 -50 0 0 {name=x6}
+C {lab_pin.sym} 600 -60 0 0 {name=l68 lab=resetb}
+C {lab_pin.sym} 600 -40 0 0 {name=l69 lab=q}
+C {lab_pin.sym} 680 -50 0 0 {name=l70 lab=qb}
+C {lab_pin.sym} 640 -80 0 0 {name=l71 lab=VDD}
+C {lab_pin.sym} 640 -20 0 0 {name=l72 lab=VSS}
+T {HOLD forces D = DB = 0} 760 -220 0 0 0.3 0.3 {}
+C {nor2.sym} 800 -150 0 0 {name=x7}
+C {lab_pin.sym} 760 -160 0 0 {name=l73 lab=qb}
+C {lab_pin.sym} 760 -140 0 0 {name=l74 lab=HOLD}
+C {lab_pin.sym} 840 -150 0 0 {name=l75 lab=D}
+C {lab_pin.sym} 800 -180 0 0 {name=l76 lab=VDD}
+C {lab_pin.sym} 800 -120 0 0 {name=l77 lab=VSS}
+C {nor2.sym} 800 -50 0 0 {name=x8}
+C {lab_pin.sym} 760 -60 0 0 {name=l78 lab=q}
+C {lab_pin.sym} 760 -40 0 0 {name=l79 lab=HOLD}
+C {lab_pin.sym} 840 -50 0 0 {name=l80 lab=DB}
+C {lab_pin.sym} 800 -80 0 0 {name=l81 lab=VDD}
+C {lab_pin.sym} 800 -20 0 0 {name=l82 lab=VSS}

@@ -1,0 +1,140 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=AIP}
+C {ipin.sym} -400 -280 0 0 {name=p2 lab=AIN}
+C {opin.sym} -340 -300 0 0 {name=p3 lab=V2P}
+C {opin.sym} -340 -280 0 0 {name=p4 lab=V2N}
+C {ipin.sym} -400 -260 0 0 {name=p5 lab=VCM}
+C {ipin.sym} -400 -240 0 0 {name=p6 lab=VBN}
+C {ipin.sym} -400 -220 0 0 {name=p7 lab=PD}
+C {iopin.sym} -400 -200 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -400 -180 0 0 {name=p9 lab=VSS}
+
+T {local power-down enable} -400 -120 0 0 0.3 0.3 {}
+C {inv.sym} -320 -60 0 0 {name=x1}
+C {lab_pin.sym} -360 -60 0 0 {name=l1 lab=PD}
+C {lab_pin.sym} -280 -60 0 0 {name=l2 lab=PDB}
+C {lab_pin.sym} -320 -90 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} -320 -30 0 0 {name=l4 lab=VSS}
+
+T {PMOS tail, 21 fingers of 0.5/1 um against 4 in M7. The extra quarter finger offsets the DIBL deficit at ss_cold, and L = 1 um keeps the CMFB gate pole high.} 0 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -360 0 0 {name=M1 l=1u w=10.5u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -390 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} 80 -360 0 0 {name=l6 lab=cmfb}
+C {lab_pin.sym} 120 -330 0 0 {name=l7 lab=ptail}
+C {lab_pin.sym} 120 -360 0 0 {name=l8 lab=VDD}
+
+T {PMOS pair, 20 um2, weak inversion, well tied to source for low VSG at ss_cold} 0 -280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M2 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -230 0 0 {name=l9 lab=ptail}
+C {lab_pin.sym} 80 -200 0 0 {name=l10 lab=AIP}
+C {lab_pin.sym} 120 -170 0 0 {name=l11 lab=V2N}
+C {lab_pin.sym} 120 -200 0 0 {name=l12 lab=ptail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M3 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 0 {name=l13 lab=ptail}
+C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=AIN}
+C {lab_pin.sym} 320 -170 0 0 {name=l15 lab=V2P}
+C {lab_pin.sym} 320 -200 0 0 {name=l16 lab=ptail}
+
+T {NMOS pair, 60 um2, narrow and long so VGS keeps it saturated at ff_hot with VCM at the gates} 0 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M4 l=30u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 0 {name=l17 lab=V2N}
+C {lab_pin.sym} 80 0 0 0 {name=l18 lab=AIP}
+C {lab_pin.sym} 120 30 0 0 {name=l19 lab=ntail}
+C {lab_pin.sym} 120 0 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M5 l=30u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l21 lab=V2P}
+C {lab_pin.sym} 280 0 0 0 {name=l22 lab=AIN}
+C {lab_pin.sym} 320 30 0 0 {name=l23 lab=ntail}
+C {lab_pin.sym} 320 0 0 0 {name=l24 lab=VSS}
+
+T {NMOS tail, five 1/4 um fingers, 5x the bias diode} 0 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=M6 l=4u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 130 0 0 {name=l25 lab=ntail}
+C {lab_pin.sym} 80 160 0 0 {name=l26 lab=VBN}
+C {lab_pin.sym} 120 190 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 120 160 0 0 {name=l28 lab=VSS}
+
+T {CMFB diode, four unit fingers} 600 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -360 0 0 {name=M7 l=1u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -390 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 680 -360 0 0 {name=l30 lab=cmfb}
+C {lab_pin.sym} 720 -330 0 0 {name=l31 lab=cmfb}
+C {lab_pin.sym} 720 -360 0 0 {name=l32 lab=VDD}
+
+T {CMFB pairs, long and narrow for low gm, which sets the CM loop bandwidth} 600 -280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=M8 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 680 -200 0 0 {name=l34 lab=V2P}
+C {lab_pin.sym} 720 -170 0 0 {name=l35 lab=sensep}
+C {lab_pin.sym} 720 -200 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=M9 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 0 {name=l37 lab=cmfb}
+C {lab_pin.sym} 880 -200 0 0 {name=l38 lab=VCM}
+C {lab_pin.sym} 920 -170 0 0 {name=l39 lab=sensep}
+C {lab_pin.sym} 920 -200 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=M10 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -230 0 0 {name=l41 lab=cmfb}
+C {lab_pin.sym} 1080 -200 0 0 {name=l42 lab=VCM}
+C {lab_pin.sym} 1120 -170 0 0 {name=l43 lab=sensen}
+C {lab_pin.sym} 1120 -200 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=M11 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 1280 -200 0 0 {name=l46 lab=V2N}
+C {lab_pin.sym} 1320 -170 0 0 {name=l47 lab=sensen}
+C {lab_pin.sym} 1320 -200 0 0 {name=l48 lab=VSS}
+
+T {CMFB tails, 100 nA each} 600 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M12 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l49 lab=sensep}
+C {lab_pin.sym} 780 0 0 0 {name=l50 lab=VBN}
+C {lab_pin.sym} 820 30 0 0 {name=l51 lab=cmtail}
+C {lab_pin.sym} 820 0 0 0 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M13 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l53 lab=sensen}
+C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=VBN}
+C {lab_pin.sym} 1220 30 0 0 {name=l55 lab=cmtail}
+C {lab_pin.sym} 1220 0 0 0 {name=l56 lab=VSS}
+
+T {Two switches in series cut the CMFB branch in power-down.} 600 80 0 0 0.3 0.3 {}
+T {The long tails above leak at VGS = 0, and the clamped cmfb node holds VDD on this branch.} 600 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=M14 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 150 0 0 {name=l57 lab=cmtail}
+C {lab_pin.sym} 980 180 0 0 {name=l58 lab=PDB}
+C {lab_pin.sym} 1020 210 0 0 {name=l59 lab=cmstack}
+C {lab_pin.sym} 1020 180 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 280 0 0 {name=M15 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 250 0 0 {name=l61 lab=cmstack}
+C {lab_pin.sym} 980 280 0 0 {name=l62 lab=PDB}
+C {lab_pin.sym} 1020 310 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1020 280 0 0 {name=l64 lab=VSS}
+
+T {Feed-forward caps from the outputs to cmfb add a zero that lifts the CM phase margin.} 1400 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=C1 model=cap_cmim w=2.53e-6 l=2.53e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -360 0 0 {name=l65 lab=cmfb}
+C {lab_pin.sym} 1500 -300 0 0 {name=l66 lab=V2P}
+C {sg13g2_pr/cap_cmim.sym} 1640 -330 0 0 {name=C2 model=cap_cmim w=2.53e-6 l=2.53e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1640 -360 0 0 {name=l67 lab=cmfb}
+C {lab_pin.sym} 1640 -300 0 0 {name=l68 lab=V2N}
+
+T {power-down clamp of the tail gate} 1400 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M16 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 1480 0 0 0 {name=l70 lab=PDB}
+C {lab_pin.sym} 1520 30 0 0 {name=l71 lab=cmfb}
+C {lab_pin.sym} 1520 0 0 0 {name=l72 lab=VDD}
+
+T {wire loads} 1400 120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 210 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 180 0 0 {name=l73 lab=cmfb}
+C {lab_pin.sym} 1500 240 0 0 {name=l74 lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1640 210 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1640 180 0 0 {name=l75 lab=ptail}
+C {lab_pin.sym} 1640 240 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1780 210 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1780 180 0 0 {name=l77 lab=ntail}
+C {lab_pin.sym} 1780 240 0 0 {name=l78 lab=VSS}

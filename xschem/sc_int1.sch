@@ -1,0 +1,215 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -380 0 0 {name=pINP lab=INP}
+C {iopin.sym} -400 -360 0 0 {name=pINN lab=INN}
+C {iopin.sym} -400 -340 0 0 {name=pVREFP lab=VREFP}
+C {iopin.sym} -400 -320 0 0 {name=pVREFN lab=VREFN}
+C {iopin.sym} -400 -300 0 0 {name=pVCM lab=VCM}
+C {iopin.sym} -400 -280 0 0 {name=pVIP lab=VIP}
+C {iopin.sym} -400 -260 0 0 {name=pVIN lab=VIN}
+C {ipin.sym} -400 -240 0 0 {name=pSELP lab=SELP}
+C {ipin.sym} -400 -220 0 0 {name=pSELN lab=SELN}
+C {ipin.sym} -400 -200 0 0 {name=pP1 lab=P1}
+C {ipin.sym} -400 -180 0 0 {name=pP1E lab=P1E}
+C {ipin.sym} -400 -160 0 0 {name=pP2E lab=P2E}
+C {ipin.sym} -400 -140 0 0 {name=pHOLD lab=HOLD}
+C {iopin.sym} -400 -120 0 0 {name=pVDD lab=VDD}
+C {iopin.sym} -400 -100 0 0 {name=pVSS lab=VSS}
+T {outer plates take the input in phase 1 and the reference in phase 2} 0 -460 0 0 0.3 0.3 {}
+T {inner plates sit on VCM in phase 1, open first on P1E, share into Ci in phase 2} 0 -440 0 0 0.3 0.3 {}
+T {input sampling} 0 -100 0 0 0.3 0.3 {}
+C {tg.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} -40 0 0 0 {name=l1 lab=INP}
+C {lab_pin.sym} 40 0 0 0 {name=l2 lab=OPP}
+C {lab_pin.sym} -10 -30 0 0 {name=l3 lab=P1}
+C {lab_pin.sym} -10 30 0 0 {name=l4 lab=P1B}
+C {lab_pin.sym} 10 -30 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} 10 30 0 0 {name=l6 lab=VSS}
+C {tg.sym} 0 200 0 0 {name=x7}
+C {lab_pin.sym} -40 200 0 0 {name=l7 lab=INN}
+C {lab_pin.sym} 40 200 0 0 {name=l8 lab=OPN}
+C {lab_pin.sym} -10 170 0 0 {name=l9 lab=P1}
+C {lab_pin.sym} -10 230 0 0 {name=l10 lab=P1B}
+C {lab_pin.sym} 10 170 0 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 10 230 0 0 {name=l12 lab=VSS}
+T {inner plate to VCM, opens early} 200 -100 0 0 0.3 0.3 {}
+C {tg.sym} 200 0 0 0 {name=x2}
+C {lab_pin.sym} 160 0 0 0 {name=l13 lab=VCM}
+C {lab_pin.sym} 240 0 0 0 {name=l14 lab=IPP}
+C {lab_pin.sym} 190 -30 0 0 {name=l15 lab=P1E}
+C {lab_pin.sym} 190 30 0 0 {name=l16 lab=P1EB}
+C {lab_pin.sym} 210 -30 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 210 30 0 0 {name=l18 lab=VSS}
+C {tg.sym} 200 200 0 0 {name=x8}
+C {lab_pin.sym} 160 200 0 0 {name=l19 lab=VCM}
+C {lab_pin.sym} 240 200 0 0 {name=l20 lab=IPN}
+C {lab_pin.sym} 190 170 0 0 {name=l21 lab=P1E}
+C {lab_pin.sym} 190 230 0 0 {name=l22 lab=P1EB}
+C {lab_pin.sym} 210 170 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 210 230 0 0 {name=l24 lab=VSS}
+T {DAC: D high puts VREFP on the P side} 400 -100 0 0 0.3 0.3 {}
+C {tg.sym} 400 0 0 0 {name=x3}
+C {lab_pin.sym} 360 0 0 0 {name=l25 lab=VREFP}
+C {lab_pin.sym} 440 0 0 0 {name=l26 lab=OPP}
+C {lab_pin.sym} 390 -30 0 0 {name=l27 lab=SELP}
+C {lab_pin.sym} 390 30 0 0 {name=l28 lab=SELPB}
+C {lab_pin.sym} 410 -30 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 410 30 0 0 {name=l30 lab=VSS}
+C {tg.sym} 400 100 0 0 {name=x4}
+C {lab_pin.sym} 360 100 0 0 {name=l31 lab=VREFN}
+C {lab_pin.sym} 440 100 0 0 {name=l32 lab=OPP}
+C {lab_pin.sym} 390 70 0 0 {name=l33 lab=SELN}
+C {lab_pin.sym} 390 130 0 0 {name=l34 lab=SELNB}
+C {lab_pin.sym} 410 70 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 410 130 0 0 {name=l36 lab=VSS}
+C {tg.sym} 400 200 0 0 {name=x9}
+C {lab_pin.sym} 360 200 0 0 {name=l37 lab=VREFN}
+C {lab_pin.sym} 440 200 0 0 {name=l38 lab=OPN}
+C {lab_pin.sym} 390 170 0 0 {name=l39 lab=SELP}
+C {lab_pin.sym} 390 230 0 0 {name=l40 lab=SELPB}
+C {lab_pin.sym} 410 170 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 410 230 0 0 {name=l42 lab=VSS}
+C {tg.sym} 400 300 0 0 {name=x10}
+C {lab_pin.sym} 360 300 0 0 {name=l43 lab=VREFP}
+C {lab_pin.sym} 440 300 0 0 {name=l44 lab=OPN}
+C {lab_pin.sym} 390 270 0 0 {name=l45 lab=SELN}
+C {lab_pin.sym} 390 330 0 0 {name=l46 lab=SELNB}
+C {lab_pin.sym} 410 270 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 410 330 0 0 {name=l48 lab=VSS}
+T {charge sharing into Ci, opens early on P2E} 600 -100 0 0 0.3 0.3 {}
+C {tg.sym} 600 0 0 0 {name=x5}
+C {lab_pin.sym} 560 0 0 0 {name=l49 lab=IPP}
+C {lab_pin.sym} 640 0 0 0 {name=l50 lab=VIP}
+C {lab_pin.sym} 590 -30 0 0 {name=l51 lab=P2E}
+C {lab_pin.sym} 590 30 0 0 {name=l52 lab=P2EB}
+C {lab_pin.sym} 610 -30 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 610 30 0 0 {name=l54 lab=VSS}
+C {tg.sym} 600 200 0 0 {name=x11}
+C {lab_pin.sym} 560 200 0 0 {name=l55 lab=IPN}
+C {lab_pin.sym} 640 200 0 0 {name=l56 lab=VIN}
+C {lab_pin.sym} 590 170 0 0 {name=l57 lab=P2E}
+C {lab_pin.sym} 590 230 0 0 {name=l58 lab=P2EB}
+C {lab_pin.sym} 610 170 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 610 230 0 0 {name=l60 lab=VSS}
+T {Ci short to VCM while held} 800 -100 0 0 0.3 0.3 {}
+C {tg.sym} 800 0 0 0 {name=x6}
+C {lab_pin.sym} 760 0 0 0 {name=l61 lab=VIP}
+C {lab_pin.sym} 840 0 0 0 {name=l62 lab=VCM}
+C {lab_pin.sym} 790 -30 0 0 {name=l63 lab=HOLD}
+C {lab_pin.sym} 790 30 0 0 {name=l64 lab=HOLDB}
+C {lab_pin.sym} 810 -30 0 0 {name=l65 lab=VDD}
+C {lab_pin.sym} 810 30 0 0 {name=l66 lab=VSS}
+C {tg.sym} 800 200 0 0 {name=x12}
+C {lab_pin.sym} 760 200 0 0 {name=l67 lab=VIN}
+C {lab_pin.sym} 840 200 0 0 {name=l68 lab=VCM}
+C {lab_pin.sym} 790 170 0 0 {name=l69 lab=HOLD}
+C {lab_pin.sym} 790 230 0 0 {name=l70 lab=HOLDB}
+C {lab_pin.sym} 810 170 0 0 {name=l71 lab=VDD}
+C {lab_pin.sym} 810 230 0 0 {name=l72 lab=VSS}
+T {Cs, one 50 fF unit (5.72 um square); bottom plate outside} 0 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CSP model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 470 0 0 {name=l73 lab=IPP}
+C {lab_pin.sym} 0 530 0 0 {name=l74 lab=OPP}
+C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CSN model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 470 0 0 {name=l75 lab=IPN}
+C {lab_pin.sym} 100 530 0 0 {name=l76 lab=OPN}
+T {Ci, 40 units of Cs, so Cs/Ci = 1/40 exactly} 300 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CIP model=cap_cmim w=5.72e-6 l=5.72e-6 m=40 spiceprefix=X}
+C {lab_pin.sym} 300 470 0 0 {name=l77 lab=VIP}
+C {lab_pin.sym} 300 530 0 0 {name=l78 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CIN model=cap_cmim w=5.72e-6 l=5.72e-6 m=40 spiceprefix=X}
+C {lab_pin.sym} 400 470 0 0 {name=l79 lab=VIN}
+C {lab_pin.sym} 400 530 0 0 {name=l80 lab=VSS}
+T {wire loads: outer plate with four switches, array runs} 600 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 470 0 0 {name=l81 lab=OPP}
+C {lab_pin.sym} 600 530 0 0 {name=l82 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 500 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 700 470 0 0 {name=l83 lab=OPN}
+C {lab_pin.sym} 700 530 0 0 {name=l84 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 800 470 0 0 {name=l85 lab=IPP}
+C {lab_pin.sym} 800 530 0 0 {name=l86 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 500 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 470 0 0 {name=l87 lab=IPN}
+C {lab_pin.sym} 900 530 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 0 {name=l89 lab=VIP}
+C {lab_pin.sym} 1000 530 0 0 {name=l90 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 470 0 0 {name=l91 lab=VIN}
+C {lab_pin.sym} 1100 530 0 0 {name=l92 lab=VSS}
+T {local complements} 0 660 0 0 0.3 0.3 {}
+C {inv.sym} 0 700 0 0 {name=x20}
+C {lab_pin.sym} -40 700 0 0 {name=l93 lab=P1}
+C {lab_pin.sym} 40 700 0 0 {name=l94 lab=P1B}
+C {lab_pin.sym} 0 670 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 0 730 0 0 {name=l96 lab=VSS}
+C {inv.sym} 150 700 0 0 {name=x21}
+C {lab_pin.sym} 110 700 0 0 {name=l97 lab=P1E}
+C {lab_pin.sym} 190 700 0 0 {name=l98 lab=P1EB}
+C {lab_pin.sym} 150 670 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 150 730 0 0 {name=l100 lab=VSS}
+C {inv.sym} 300 700 0 0 {name=x22}
+C {lab_pin.sym} 260 700 0 0 {name=l101 lab=P2E}
+C {lab_pin.sym} 340 700 0 0 {name=l102 lab=P2EB}
+C {lab_pin.sym} 300 670 0 0 {name=l103 lab=VDD}
+C {lab_pin.sym} 300 730 0 0 {name=l104 lab=VSS}
+C {inv.sym} 450 700 0 0 {name=x23}
+C {lab_pin.sym} 410 700 0 0 {name=l105 lab=SELP}
+C {lab_pin.sym} 490 700 0 0 {name=l106 lab=SELPB}
+C {lab_pin.sym} 450 670 0 0 {name=l107 lab=VDD}
+C {lab_pin.sym} 450 730 0 0 {name=l108 lab=VSS}
+C {inv.sym} 600 700 0 0 {name=x24}
+C {lab_pin.sym} 560 700 0 0 {name=l109 lab=SELN}
+C {lab_pin.sym} 640 700 0 0 {name=l110 lab=SELNB}
+C {lab_pin.sym} 600 670 0 0 {name=l111 lab=VDD}
+C {lab_pin.sym} 600 730 0 0 {name=l112 lab=VSS}
+C {inv.sym} 750 700 0 0 {name=x25}
+C {lab_pin.sym} 710 700 0 0 {name=l113 lab=HOLD}
+C {lab_pin.sym} 790 700 0 0 {name=l114 lab=HOLDB}
+C {lab_pin.sym} 750 670 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 750 730 0 0 {name=l116 lab=VSS}
+T {plates parked on VCM while held, so that no node floats} 1000 -100 0 0 0.3 0.3 {}
+C {tg.sym} 1000 0 0 0 {name=x13}
+C {lab_pin.sym} 960 0 0 0 {name=l501 lab=OPP}
+C {lab_pin.sym} 1040 0 0 0 {name=l502 lab=VCM}
+C {lab_pin.sym} 990 -30 0 0 {name=l503 lab=HOLD}
+C {lab_pin.sym} 990 30 0 0 {name=l504 lab=HOLDB}
+C {lab_pin.sym} 1010 -30 0 0 {name=l505 lab=VDD}
+C {lab_pin.sym} 1010 30 0 0 {name=l506 lab=VSS}
+C {tg.sym} 1200 0 0 0 {name=x14}
+C {lab_pin.sym} 1160 0 0 0 {name=l507 lab=IPP}
+C {lab_pin.sym} 1240 0 0 0 {name=l508 lab=VCM}
+C {lab_pin.sym} 1190 -30 0 0 {name=l509 lab=HOLD}
+C {lab_pin.sym} 1190 30 0 0 {name=l510 lab=HOLDB}
+C {lab_pin.sym} 1210 -30 0 0 {name=l511 lab=VDD}
+C {lab_pin.sym} 1210 30 0 0 {name=l512 lab=VSS}
+C {tg.sym} 1000 200 0 0 {name=x15}
+C {lab_pin.sym} 960 200 0 0 {name=l513 lab=OPN}
+C {lab_pin.sym} 1040 200 0 0 {name=l514 lab=VCM}
+C {lab_pin.sym} 990 170 0 0 {name=l515 lab=HOLD}
+C {lab_pin.sym} 990 230 0 0 {name=l516 lab=HOLDB}
+C {lab_pin.sym} 1010 170 0 0 {name=l517 lab=VDD}
+C {lab_pin.sym} 1010 230 0 0 {name=l518 lab=VSS}
+C {tg.sym} 1200 200 0 0 {name=x16}
+C {lab_pin.sym} 1160 200 0 0 {name=l519 lab=IPN}
+C {lab_pin.sym} 1240 200 0 0 {name=l520 lab=VCM}
+C {lab_pin.sym} 1190 170 0 0 {name=l521 lab=HOLD}
+C {lab_pin.sym} 1190 230 0 0 {name=l522 lab=HOLDB}
+C {lab_pin.sym} 1210 170 0 0 {name=l523 lab=VDD}
+C {lab_pin.sym} 1210 230 0 0 {name=l524 lab=VSS}
+T {reference decoupling: the DAC dumps 12 fC a cycle into each reference pin} 1300 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 500 0 0 {name=CDP model=cap_cmim w=5.72e-6 l=5.72e-6 m=20 spiceprefix=X}
+C {lab_pin.sym} 1300 470 0 0 {name=l601 lab=VREFP}
+C {lab_pin.sym} 1300 530 0 0 {name=l602 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 500 0 0 {name=CDN model=cap_cmim w=5.72e-6 l=5.72e-6 m=20 spiceprefix=X}
+C {lab_pin.sym} 1400 470 0 0 {name=l603 lab=VREFN}
+C {lab_pin.sym} 1400 530 0 0 {name=l604 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=CDM model=cap_cmim w=5.72e-6 l=5.72e-6 m=20 spiceprefix=X}
+C {lab_pin.sym} 1500 470 0 0 {name=l605 lab=VCM}
+C {lab_pin.sym} 1500 530 0 0 {name=l606 lab=VSS}

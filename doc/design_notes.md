@@ -1,0 +1,83 @@
+# Design notes
+
+Each entry is a failure met while designing rico_dsm, with its cause and the fix. Figures name
+the deck and corner that made them.
+
+## Off NMOS leakage grows with channel length
+
+An off sg13_lv_nmos of 0.15 um width at ff_hot (1.32 V across it, operating point) leaks
+0.53 nA at L = 0.13 um, 1.6 nA at 0.2 um, 3.5 nA at 0.3 um and 6 nA at 1 um. The halo implant
+raises the threshold of short devices, so a longer NMOS leaks more in this kit, the reverse of
+what the plan assumed when it asked for L of 0.3 um or more in every logic gate. An off PMOS
+leaks about ten times less. The logic keeps L = 0.3 um, and its power-down states are chosen so
+that the high nodes sit on two off NMOS in series (comparator latch preset, dac_ctrl NAND
+outputs, stacked PD switches in bias and ota).
+
+## Amplifier
+
+- A weak-inversion NMOS pair went into triode at ff_hot, because the long-L NMOS threshold is
+  very low (VGS under 0.1 V at 0.25 uA). A narrow, long pair (2/30 um, 60 um2) fixed it.
+- A 5:1 mirror ratio set by width gave about 7:1 through the narrow-width effect. Every mirror
+  now uses equal unit fingers.
+- Biasing the amplifier inputs through 1e14 Ohm in the AC bench drifted on about 19 pA of gate
+  leakage per input at tt. The amp bench uses a 1e12 H DC path instead.
+- The first CMFB phase margin was 24 deg. The PMOS tail and the CMFB diode were shortened to
+  L = 1 um and 10 fF feed-forward capacitors from the outputs to the tail gate added a zero,
+  which brought it to 65 to 78 deg over the corners (amp bench).
+- The output common mode was 19.8 mV low at ss_cold, from the different VSD of the CMFB diode
+  and the PMOS tail. A 21:4 finger ratio brought the error to -10.1 mV.
+- Power-down current of bias and amplifier was 7.6 nA at ff_hot at first. Stacking the switches
+  in the CMFB branch and in the IBIAS path brought it to 4.8 nA.
+
+## Amplifier input common mode
+
+The plan made a separate amplifier input common mode VCMI from a replica in bias. With the
+outputs held at 0.7 V, the PMOS pair then had a VSD of -12 mV at ff_hot (triode), while with the
+inputs at VCM it keeps 97 mV; at ss_cold the PMOS tail keeps 79 mV with VCM against 143 mV with
+the replica. The replica was dropped, and sc_int2 parks the amplifier inputs on VCM.
+
+## Comparator
+
+- With the NAND SR latch driven straight from the StrongARM, a 1 mV input repeated the previous
+  decision, because the latch loaded the StrongARM outputs by a different amount for each
+  stored bit. Inverters between the StrongARM and the latch fixed it.
+- The plain SR latch left a NOR output high over two off NMOS in parallel in power-down,
+  10.4 nA at ff_hot. HOLD now presets the latch so that every high node sits on two off NMOS
+  in series, and the tail was narrowed to 0.3 um: 6.6 nA.
+- An input pair of 1 um2 loaded each input with 12.4 fF once decided. It was cut to 1.6/0.5 um
+  (about 10 fF), which leaves an offset sigma of about 6.5 mV. That offset is divided by the
+  second integrator's gain in the loop.
+
+## Minimum-width switches under mismatch
+
+Switches of 0.15/0.13 um were tried in the transmission gates to halve their channel charge. With
+the kit's mismatch models, half of the offset bench's seeds then stopped at the operating point
+with every node at NaN (offset bench, tt, samples 1 to 8); with 0.3 um widths every seed runs.
+The transmission gates stay at 0.3/0.13 um.
+
+## Input offset
+
+The offset bench fits the sampled integrator states of a 64-cycle run (bit pattern 1100, zero
+input) to the loop equations, and refers the two intercepts to the input as
+vos = (e1 + (1 - beta) e2) / alpha, where e1 is the first integrator's charge error per cycle and
+e2 the equivalent offset at the second integrator's input. With the capacitor set of the plan
+(Cs2 = 12.5 fF, Cf = 25 fF) the offset misses the 4 mV row: over seeds 1 to 8 at tt the sigma is
+1.28 mV and the 3-sigma bound -4.36 mV (offset bench, `signoff sim ... offset --samples 8`).
+Split runs at tt over seeds 1 to 6, made by hand with the kit's mm_ok = 0 on every device but
+the named ones, show where it comes from:
+
+| Mismatch only in | sigma of vos |
+|---|---|
+| the sc_int2 switches | 0.95 mV (mean -0.47 mV) |
+| the amplifier | 1.05 mV |
+
+The sc_int2 share is above the plan's 0.8 mV. Its switches on the Cs2 plate that faces the
+amplifier (VCMI and AIP sides) set the charge, and their threshold mismatch on 12.5 fF is the
+cause. Two attempts were made:
+
+1. Minimum-width switches (0.15/0.13 um) to halve the channel charge: the kit's mismatch models
+   then give NaN at half of the seeds (see above), so the attempt was dropped.
+2. Cs2 and Cf doubled to 25 fF and 50 fF (same g): sigma 0.95 mV and a 3-sigma bound of
+   -3.04 mV over seeds 1 to 8 at tt, with g rising from 0.32 to 0.39 because the amplifier's
+   0.5 pF input then weighs less against Cf. This changes the capacitor set of the plan, so it
+   is left for a reviewed change, and the offset row stays open.
