@@ -45,6 +45,8 @@ ccmpp v2p 0 10f
 ccmpn v2n 0 10f
 cckc ckc 0 10f
 
+* the fitted intercepts are tens of microvolts, so this run keeps the tight tolerances
+.option reltol=1e-4 trtol=7 abstol=1e-12 vntol=1e-6
 .save v(vip) v(vin) v(v2p) v(v2n) v(d)
 .tran 2n {68 / fclk} 0 5n
 .control

@@ -42,6 +42,8 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd bit rdy rico_dsm
 cbit bit 0 50f
 crdy rdy 0 50f
 
+* nanoamperes are read here, so this run keeps the tight tolerances
+.option reltol=1e-4 trtol=7 abstol=1e-12 vntol=1e-6
 .save i(vdd) i(vrefp) i(vrefn) i(vcm) i(vinp) i(vinn) i(vib)
 .tran 2n 55u 0 10n
 .control

@@ -81,3 +81,60 @@ cause. Two attempts were made:
    -3.04 mV over seeds 1 to 8 at tt, with g rising from 0.32 to 0.39 because the amplifier's
    0.5 pF input then weighs less against Cf. This changes the capacitor set of the plan, so it
    is left for a reviewed change, and the offset row stays open.
+
+## Operating point in power-down
+
+The first whole netlist had no operating point: gmin and source stepping both failed, and ngspice
+fell back to a transient start. In power-down every switch of the integrators is open, so the
+outer and inner plates of Cs and both plates of Cs2 had no DC path but switch leakage (a block
+run of sc_int1 or sc_int2 alone, tt, showed the same). Transmission gates now park those plates
+on VCM while HOLD is high, which also gives the loop a defined start. wake_ctrl had a counter rail
+that floated in power-down for the same reason; an NMOS clamp now holds it at VSS.
+
+## Reference pins
+
+Each DAC switching moves about 12 fC into VREFP or VREFN. With only the pin's wiring on the node,
+the reference pin dipped by a large part of a volt for a few tens of picoseconds behind the
+bench's 1 kOhm. sc_int1 now holds 1 pF of MIM decoupling on VREFP, VREFN and VCM, which keeps the
+kick near 12 mV and lets it recover in about 1 ns.
+
+## Simulation time of the whole modulator
+
+The first whole netlist took 21 CPU-minutes for one 512-cycle run at tt with Gear integration
+and reltol = 1e-4 (x = -0.5, run by hand through benches/modulator.tcl), against the plan's
+4 minutes. About 400 timepoints a cycle are taken, most of them in the 25 ns after each clock
+edge, and each Newton iteration costs about 4 us per MOS device, so the time follows the device
+count. What was tried, each on a 60 us run of the whole modulator at tt:
+
+| Change | CPU time | Outcome |
+|---|---|---|
+| TMAX of 20, 50 or 100 ns instead of 5 ns | within 2 % | the edges set the step, not TMAX |
+| KLU solver | within 1 % | no gain |
+| vntol = 1e-5, abstol = 1e-10 | -5 % | small gain |
+| trtol = 20 | -40 % | kept |
+| reltol = 1e-3 | -45 % | kept, with the shunts below |
+| trapezoidal integration | -45 % | rejected: it rings on the logic nodes, and the comparator outputs then both went high and stopped the run at VREFP |
+| device bypass | none | OSDI devices are not bypassed |
+| wake_ctrl reworked from 121 to 96 devices | -3 % | kept |
+| both clock cells ideal (for reference only) | -57 % | the logic holds half of the cost |
+
+With reltol = 1e-3 and Gear integration the whole-modulator runs stopped with 'timestep too small'
+at node VREFP a few nanoseconds after a clock edge (tt, at 10.5 us, 58.5 us and 165.5 us in three
+runs), and reltol = 1e-4 with trtol = 20 failed the same way in three of seven runs at tt, ss_cold
+and ff_hot. At ss_cold the operating point failed outright. Every node was NaN at the failure,
+and VREFP is only the first node that ngspice checks. Just before one failure (tt, x = 0, 44 us)
+the inner stack nodes of a few NOR and NAND gates sat outside the rails (1.29 V in phase_gen,
+-0.25 V in the comparator's gates): they have no capacitance but their junctions, and no path
+but leakage when both devices are off. The likely cause, not isolated device by device, is a
+Newton step that such a node takes far outside the rails at a clock edge. A larger gmin
+(1e-10), cshunt = 1e-17 F, a higher iteration limit and looser absolute tolerances only moved the
+failure. What removes it:
+
+- rshunt = 1e15 Ohm at every node (at most 1.3 fA a node), with which the operating point at
+  ss_cold converges without gmin or source stepping;
+- cshunt = 1e-16 F at every node, 0.1 fF, well under the wiring that any drawn node carries,
+  with which the failing runs at tt (44 us) and ss_cold (34.5 us) went through.
+
+All benches run with Gear, reltol = 1e-3, trtol = 20, abstol = 1e-10, vntol = 1e-5,
+rshunt = 1e15 and cshunt = 1e-16. The offset, charge and pd decks, which read microvolts, tens of
+parts per million or nanoamperes, set reltol = 1e-4 and the default absolute tolerances again.
