@@ -203,13 +203,3 @@ C {lab_pin.sym} 1190 170 0 0 {name=l521 lab=HOLD}
 C {lab_pin.sym} 1190 230 0 0 {name=l522 lab=HOLDB}
 C {lab_pin.sym} 1210 170 0 0 {name=l523 lab=VDD}
 C {lab_pin.sym} 1210 230 0 0 {name=l524 lab=VSS}
-T {reference decoupling: the DAC dumps 12 fC a cycle into each reference pin} 1300 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 500 0 0 {name=CDP model=cap_cmim w=5.72e-6 l=5.72e-6 m=20 spiceprefix=X}
-C {lab_pin.sym} 1300 470 0 0 {name=l601 lab=VREFP}
-C {lab_pin.sym} 1300 530 0 0 {name=l602 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 500 0 0 {name=CDN model=cap_cmim w=5.72e-6 l=5.72e-6 m=20 spiceprefix=X}
-C {lab_pin.sym} 1400 470 0 0 {name=l603 lab=VREFN}
-C {lab_pin.sym} 1400 530 0 0 {name=l604 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=CDM model=cap_cmim w=5.72e-6 l=5.72e-6 m=20 spiceprefix=X}
-C {lab_pin.sym} 1500 470 0 0 {name=l605 lab=VCM}
-C {lab_pin.sym} 1500 530 0 0 {name=l606 lab=VSS}

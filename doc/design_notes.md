@@ -93,10 +93,12 @@ that floated in power-down for the same reason; an NMOS clamp now holds it at VS
 
 ## Reference pins
 
-Each DAC switching moves about 12 fC into VREFP or VREFN. With only the pin's wiring on the node,
-the reference pin dipped by a large part of a volt for a few tens of picoseconds behind the
-bench's 1 kOhm. sc_int1 now holds 1 pF of MIM decoupling on VREFP, VREFN and VCM, which keeps the
-kick near 12 mV and lets it recover in about 1 ns.
+Each DAC switching moves about 12 fC into VREFP or VREFN, which behind the bench's 1 kOhm and the
+pin's wiring recovers in well under a nanosecond. 1 pF of MIM decoupling on VREFP, VREFN and VCM
+was tried inside sc_int1 to keep the kick small, but the kit's MIM model puts 55 mOhm in series
+with each unit, and the 20 units of each decoupling capacitor made the run at ss_cold stop at
+6 us with 'timestep too small' (x = 0.5), where the same deck without them ran on. The
+decoupling was removed; the kick settles within the phase in either case.
 
 ## Simulation time of the whole modulator
 
