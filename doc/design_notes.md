@@ -113,8 +113,8 @@ count. What was tried, each on a 60 us run of the whole modulator at tt:
 | TMAX of 20, 50 or 100 ns instead of 5 ns | within 2 % | the edges set the step, not TMAX |
 | KLU solver | within 1 % | no gain |
 | vntol = 1e-5, abstol = 1e-10 | -5 % | small gain |
-| trtol = 20 | -40 % | kept |
-| reltol = 1e-3 | -45 % | kept, with the shunts below |
+| trtol = 20 | -40 % | dropped: runs stopped, see below |
+| reltol = 1e-3 | -45 % | dropped: runs stopped, see below |
 | trapezoidal integration | -45 % | rejected: it rings on the logic nodes, and the comparator outputs then both went high and stopped the run at VREFP |
 | device bypass | none | OSDI devices are not bypassed |
 | wake_ctrl reworked from 121 to 96 devices | -3 % | kept |
@@ -122,21 +122,19 @@ count. What was tried, each on a 60 us run of the whole modulator at tt:
 
 With reltol = 1e-3 and Gear integration the whole-modulator runs stopped with 'timestep too small'
 at node VREFP a few nanoseconds after a clock edge (tt, at 10.5 us, 58.5 us and 165.5 us in three
-runs), and reltol = 1e-4 with trtol = 20 failed the same way in three of seven runs at tt, ss_cold
-and ff_hot. At ss_cold the operating point failed outright. Every node was NaN at the failure,
-and VREFP is only the first node that ngspice checks. Just before one failure (tt, x = 0, 44 us)
-the inner stack nodes of a few NOR and NAND gates sat outside the rails (1.29 V in phase_gen,
--0.25 V in the comparator's gates): they have no capacitance but their junctions, and no path
-but leakage when both devices are off. The likely cause, not isolated device by device, is a
-Newton step that such a node takes far outside the rails at a clock edge. A larger gmin
-(1e-10), cshunt = 1e-17 F, a higher iteration limit and looser absolute tolerances only moved the
-failure. What removes it:
+runs), and the same happened in five of nine corner runs with reltol = 1e-3, trtol = 20,
+abstol = 1e-10, vntol = 1e-5 and node shunts, and in a wake run at tt at 301.5 us. At ss_cold the
+operating point failed outright. Every node was NaN at the failure, and VREFP is only the first
+node that ngspice checks. Just before one failure (tt, x = 0, 44 us) the inner stack nodes of a
+few NOR and NAND gates sat outside the rails (1.29 V in phase_gen, -0.25 V in the comparator's
+gates); such a node has only junction capacitance and no path but leakage when both devices are
+off. The cause was not isolated device by device. A larger gmin (1e-10), cshunt of 1e-17 to
+1e-15 F, a higher iteration limit, the KLU solver and a larger pivot tolerance only moved the
+failure.
 
-- rshunt = 1e15 Ohm at every node (at most 1.3 fA a node), with which the operating point at
-  ss_cold converges without gmin or source stepping;
-- cshunt = 1e-16 F at every node, 0.1 fF, well under the wiring that any drawn node carries,
-  with which the failing runs at tt (44 us) and ss_cold (34.5 us) went through.
-
-All benches run with Gear, reltol = 1e-3, trtol = 20, abstol = 1e-10, vntol = 1e-5,
-rshunt = 1e15 and cshunt = 1e-16. The offset, charge and pd decks, which read microvolts, tens of
-parts per million or nanoamperes, set reltol = 1e-4 and the default absolute tolerances again.
+What held: Gear at reltol = 1e-4 with the default tolerances ran the three 512-cycle runs at tt
+to the end, and a shunt of 1e15 Ohm at every node (rshunt, at most 1.3 fA a node) lets the
+power-down operating point at ss_cold converge without gmin or source stepping. With both, the
+three decks that had stopped (tt at 131.5 us, ss_cold at 17.5 us and at the operating point) ran
+past those points. Every bench therefore runs with method = gear, reltol = 1e-4 and
+rshunt = 1e15, which costs about 17 CPU-minutes for a 512-cycle run at tt, over the plan's 4.
