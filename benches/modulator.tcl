@@ -83,7 +83,8 @@ if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
 set channel [open $log r]
 set text [read $channel]
 close $channel
-foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)failed}} {
+# A transient fallback for the operating point can leave latches undecided, so it counts as a failure
+foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)transient op started} {(?i)simulation\(s\) aborted}} {
     if {[regexp $pattern $text line]} {
         puts stderr "modulator: ngspice reported '$line', see $log"
         exit 1
@@ -112,7 +113,7 @@ if {$start + $cycles * $period > $stop} {
 }
 set bits [trace::bits [trace::read [file join $folder bit.txt]] $start $period $cycles [expr {$vdd / 2}]]
 set density [trace::density $bits]
-set error [expr {abs($density - (1 + $xin) / 2) * 100}]
+set error [trace::density_error $density $xin]
 
 # Power into VDD and the reference pins
 set power 0

@@ -80,3 +80,11 @@ proc trace::density {bits} {
     }
     return [expr {double($ones) / [llength $bits]}]
 }
+
+# Density error in percent of full scale against (1 + x)/2, for an input of x full scales
+proc trace::density_error {density x} {
+    if {![string is double -strict $density] || ![string is double -strict $x]} {
+        error "density error needs two numbers, got '$density' and '$x'"
+    }
+    return [expr {abs(double($density) - (1.0 + $x) / 2.0) * 100.0}]
+}

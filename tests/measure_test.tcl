@@ -64,6 +64,10 @@ set stream [list $times $values]
 check density_three_quarters {trace::density [trace::bits $stream 0.9e-6 1e-6 60 0.6]} 0.75 1e-12
 check density_half_period {trace::density [trace::bits $stream 1.9e-6 2e-6 30 0.6]} 0.5 1e-12
 check density_threshold {trace::density [trace::bits $stream 0.9e-6 1e-6 60 1.3]} 0.0 1e-12
+check density_error_zero_input {trace::density_error 0.5 0} 0.0 1e-12
+check density_error_negative {trace::density_error 0.25195 -0.5} 0.195 1e-9
+check density_error_positive {trace::density_error 0.75 0.5} 0.0 1e-12
+check_error density_error_garbled {trace::density_error abc 0.5} {*two numbers*}
 check_error density_no_bits {trace::density {}} {*no bits*}
 check_error bits_past_end {trace::bits $stream 0.9e-6 1e-6 100 0.6} {*outside*}
 

@@ -138,3 +138,17 @@ power-down operating point at ss_cold converge without gmin or source stepping. 
 three decks that had stopped (tt at 131.5 us, ss_cold at 17.5 us and at the operating point) ran
 past those points. Every bench therefore runs with method = gear, reltol = 1e-4 and
 rshunt = 1e15, which costs about 17 CPU-minutes for a 512-cycle run at tt, over the plan's 4.
+
+## Wake-up
+
+The comparator's HOLD input presets its SR latch to q = 1 for the whole hold, so the latch
+cannot start the run at the other value, and the case of the review's third finding with the
+latch starting at each value reduces to one run. The first phase 2 comes after the first
+decision, so the preset value never reaches the DAC. This was read from the schematic and the
+phase order; no separate run was made with the latch forced the other way.
+
+The wake-up time is taken as the latest of the first decision and the last cycle, searched to
+the end of the record, at which the amplifier's NMOS tail current lies outside 5 % of its final
+value or its output common mode outside 20 mV. The park switches hold the outputs on VCM during
+the hold, so the first entry into the band says nothing about the CMFB; a relapse after it is
+caught by the search to the end.
