@@ -47,7 +47,34 @@ on a rising CLK edge, and the first decision follows half a cycle later.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run (`signoff run signoff/modulator.toml`, 8 cores)
+of commit 6b3d7f6 in a clean clone on 2026-12-23, on the schematic netlists. Its modulator bench
+still computed the density error at x = 0 with an integer division, so the errors at x = 0
+below were taken from the densities that the same run printed (0.50000 at every corner that
+finished), with the formula as fixed in commit f331abc. The wake-up rows come from
+`signoff sim signoff/modulator.toml wake` on the same commit.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.000, 0.000, 0.000 %FS | tt |
+| Bit density error, other corners | 1 %FS | 0.195, 0.000, not measured (ngspice stopped at 294.5 us) %FS | ss_cold |
+| | | 0.195, 0.000, 0.000 %FS | ff_hot |
+| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.31, 1.33, 1.31 uW | tt |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.49 to +4.39 mV (missed; sigma 1.48 mV) | tt |
+| Amplifier DC gain | 36 dB | 44.9, 46.4, 41.9 dB | tt, ss_cold, ff_hot |
+| Phase margin, differential loop | 60 deg | 119, 114, 130 deg | tt, ss_cold, ff_hot |
+| Phase margin, CMFB loop | 60 deg | 69, 78, 65 deg | tt, ss_cold, ff_hot |
+| Tail voltages, NMOS and PMOS | 60 mV (review) | 246/298, 210/81, 281/521 mV | tt, ss_cold, ff_hot |
+| Power-down current | 100 nA | 88.9 nA | ff_hot |
+| Wake-up time | 20 us | WAKE_T | tt, ss_cold, ff_hot |
+| Density step after wake-up | 1 %FS | WAKE_D | tt, ss_cold, ff_hot |
+| Input to reference charge weight, error | 0.2 % | 0.008, not measured, 0.012 % | tt, ss_cold, ff_hot |
+| SNDR, model | 48 dB | not built | |
+| Model against transistors | 0.5 %FS | not built | |
+
+The open items, with their reasons, are listed in `signoff/pending`; CI prints that list. One
+512-cycle run of the whole modulator takes 23 to 24 CPU-minutes (cpu_s of the run above), six
+times the 4 minutes planned, and the whole CI run takes over an hour on 8 cores.
 
 ## Using it
 

@@ -137,7 +137,11 @@ to the end, and a shunt of 1e15 Ohm at every node (rshunt, at most 1.3 fA a node
 power-down operating point at ss_cold converge without gmin or source stepping. With both, the
 three decks that had stopped (tt at 131.5 us, ss_cold at 17.5 us and at the operating point) ran
 past those points. Every bench therefore runs with method = gear, reltol = 1e-4 and
-rshunt = 1e15, which costs about 17 CPU-minutes for a 512-cycle run at tt, over the plan's 4.
+rshunt = 1e15. A 512-cycle run then takes 23 to 24 CPU-minutes at tt (cpu_s of the sign-off run of
+commit 6b3d7f6, eight runs sharing eight cores), six times the plan's 4, and the whole CI run
+takes over an hour on 8 cores against the aim of 30 minutes. Even so, the run at ss_cold with
+x = 0.5 stopped at 294.5 us, the wake run at ss_cold at 143.5 us and the charge deck at ss_cold at
+its operating point; those points stay open until the cause is found.
 
 ## Wake-up
 
