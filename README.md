@@ -60,7 +60,7 @@ finished), with the formula as fixed in commit f331abc. The wake-up rows come fr
 | Bit density error, other corners | 1 %FS | 0.195, 0.000, not measured (ngspice stopped at 294.5 us) %FS | ss_cold |
 | | | 0.195, 0.000, 0.000 %FS | ff_hot |
 | Active power, x = -0.5, 0, +0.5 | 10 uW | 1.31, 1.33, 1.31 uW | tt |
-| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.49 to +4.39 mV (missed; sigma 1.48 mV) | tt |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.49 to +4.39 mV over 29 seeds (missed; sigma 1.48 mV; seed 13 stopped at its operating point) | tt |
 | Amplifier DC gain | 36 dB | 44.9, 46.4, 41.9 dB | tt, ss_cold, ff_hot |
 | Phase margin, differential loop | 60 deg | 119, 114, 130 deg | tt, ss_cold, ff_hot |
 | Phase margin, CMFB loop | 60 deg | 69, 78, 65 deg | tt, ss_cold, ff_hot |

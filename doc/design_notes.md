@@ -82,6 +82,10 @@ cause. Two attempts were made:
    0.5 pF input then weighs less against Cf. This changes the capacitor set of the plan, so it
    is left for a reviewed change, and the offset row stays open.
 
+In the sign-off run of commit 6b3d7f6 (30 seeds at tt) the offset came to a sigma of 1.48 mV
+with a mean of -0.05 mV over the 29 seeds that ran, a 3-sigma range of -4.49 to +4.39 mV; seed 13
+stopped at its operating point with 'timestep too small'.
+
 ## Operating point in power-down
 
 The first whole netlist had no operating point: gmin and source stepping both failed, and ngspice
