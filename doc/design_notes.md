@@ -34,7 +34,15 @@ outputs, stacked PD switches in bias and ota).
 The plan made a separate amplifier input common mode VCMI from a replica in bias. With the
 outputs held at 0.7 V, the PMOS pair then had a VSD of -12 mV at ff_hot (triode), while with the
 inputs at VCM it keeps 97 mV; at ss_cold the PMOS tail keeps 79 mV with VCM against 143 mV with
-the replica. The replica was dropped, and sc_int2 parks the amplifier inputs on VCM.
+the replica. The replica was dropped, and sc_int2 parks the amplifier inputs on VCM. The NMOS
+tails keep over 200 mV at every corner without a cascode, so bias is a plain mirror that makes
+VBN alone, and the amplifier needs no PMOS bias.
+
+## DAC timing
+
+The plan gated the DAC switches with P2E. The sharing switch on the inner plate opens on P2E, and
+the outer-plate DAC switches must open after it, so dac_ctrl gates them with P2 instead; its
+select outputs fall 0.65 to 1.0 ns after P2 (dac_ctrl block bench, all corners).
 
 ## Comparator
 
