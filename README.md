@@ -49,10 +49,12 @@ on a rising CLK edge, and the first decision follows half a cycle later.
 
 The figures below come from the sign-off run (`signoff run signoff/modulator.toml`, 8 cores)
 of commit 6b3d7f6 in a clean clone on 2026-12-23, on the schematic netlists. Its modulator bench
-still computed the density error at x = 0 with an integer division, so the errors at x = 0
-below were taken from the densities that the same run printed (0.50000 at every corner that
-finished), with the formula as fixed in commit f331abc. The wake-up rows come from
-`signoff sim signoff/modulator.toml wake` on the same commit.
+still computed the density error at x = 0 with an integer division and rejected an operating
+point found by source stepping. After both were fixed (commit f331abc), `signoff sim` of the
+modulator bench gave 0 %FS at tt and x = 0 and 0.195 %FS at ff_hot and x = -0.5; the other x = 0
+errors below were taken from the densities that the sign-off run printed (0.50000 at every
+corner that finished). The wake-up rows come from `signoff sim signoff/modulator.toml wake` on
+commit 6b3d7f6.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -60,7 +62,7 @@ finished), with the formula as fixed in commit f331abc. The wake-up rows come fr
 | Bit density error, other corners | 1 %FS | 0.195, 0.000, not measured (ngspice stopped at 294.5 us) %FS | ss_cold |
 | | | 0.195, 0.000, 0.000 %FS | ff_hot |
 | Active power, x = -0.5, 0, +0.5 | 10 uW | 1.31, 1.33, 1.31 uW | tt |
-| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.49 to +4.39 mV over 29 seeds (missed; sigma 1.48 mV; seed 13 stopped at its operating point) | tt |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.49 to +4.39 mV over 29 seeds, sigma 1.48 mV (missed, and seed 13 stopped at its operating point) | tt |
 | Amplifier DC gain | 36 dB | 44.9, 46.4, 41.9 dB | tt, ss_cold, ff_hot |
 | Phase margin, differential loop | 60 deg | 119, 114, 130 deg | tt, ss_cold, ff_hot |
 | Phase margin, CMFB loop | 60 deg | 69, 78, 65 deg | tt, ss_cold, ff_hot |
