@@ -68,8 +68,8 @@ commit 6b3d7f6.
 | Phase margin, CMFB loop | 60 deg | 69, 78, 65 deg | tt, ss_cold, ff_hot |
 | Tail voltages, NMOS and PMOS | 60 mV (review) | 246/298, 210/81, 281/521 mV | tt, ss_cold, ff_hot |
 | Power-down current | 100 nA | 88.9 nA | ff_hot |
-| Wake-up time | 20 us | WAKE_T | tt, ss_cold, ff_hot |
-| Density step after wake-up | 1 %FS | WAKE_D | tt, ss_cold, ff_hot |
+| Wake-up time | 20 us | 8.2, not measured (ngspice stopped at 143.5 us), 8.2 us | tt, ss_cold, ff_hot |
+| Density step after wake-up | 1 %FS | 0.098, not measured, 0.39 %FS | tt, ss_cold, ff_hot |
 | Input to reference charge weight, error | 0.2 % | 0.008, not measured, 0.012 % | tt, ss_cold, ff_hot |
 | SNDR, model | 48 dB | not built | |
 | Model against transistors | 0.5 %FS | not built | |
