@@ -35,11 +35,11 @@ rclk clk_s clk {rsrc}
 rrun run_s run {rsrc}
 rhold hold_s hold {rsrc}
 
-xphase clk run p1 p1e p2 p2e ckc vdd 0 phase_gen
-xdac d db p2 selp seln vdd 0 dac_ctrl
+xphase clk run p1 p1b p1e p1eb p2 p2b p2e p2eb ckc vdd 0 phase_gen
+xdac d db p2 selp selpb seln selnb vdd 0 dac_ctrl
 xbias ibias 0 vbn vdd 0 bias
-xint1 inp inn vrefp vrefn vcm vip vin selp seln p1 p1e p2e hold vdd 0 sc_int1
-xint2 vip vin aip ain v2p v2n vcm vcm p1 p1e p2 p2e hold vdd 0 sc_int2
+xint1 inp inn vrefp vrefn vcm vip vin selp selpb seln selnb p1 p1b p1e p1eb p2e p2eb hold run vdd 0 sc_int1
+xint2 vip vin aip ain v2p v2n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb hold run vdd 0 sc_int2
 xota aip ain v2p v2n vcm vbn 0 vdd 0 ota
 ccmpp v2p 0 10f
 ccmpn v2n 0 10f

@@ -4,19 +4,19 @@
 
 * power-down and clocking
 xwake CLK PD RUN HOLD VDD VSS wake_ctrl
-xphase CLK RUN P1 P1E P2 P2E CKC VDD VSS phase_gen
+xphase CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB CKC VDD VSS phase_gen
 
 * bias and amplifier; the amplifier inputs rest at VCM as well
 xbias IBIAS PD VBN VDD VSS bias
 xota AIP AIN V2P V2N VCM VBN PD VDD VSS ota
 
-* passive first integrator, active second integrator
-xint1 INP INN VREFP VREFN VCM VIP VIN SELP SELN P1 P1E P2E HOLD VDD VSS sc_int1
-xint2 VIP VIN AIP AIN V2P V2N VCM VCM P1 P1E P2 P2E HOLD VDD VSS sc_int2
+* passive first integrator, active second integrator; RUN is the complement of HOLD
+xint1 INP INN VREFP VREFN VCM VIP VIN SELP SELPB SELN SELNB P1 P1B P1E P1EB P2E P2EB HOLD RUN VDD VSS sc_int1
+xint2 VIP VIN AIP AIN V2P V2N VCM P1 P1B P1E P1EB P2 P2B P2E P2EB HOLD RUN VDD VSS sc_int2
 
 * quantizer and DAC control
 xcmp V2P V2N CKC HOLD D DB VDD VSS comparator
-xdac D DB P2 SELP SELN VDD VSS dac_ctrl
+xdac D DB P2 SELP SELPB SELN SELNB VDD VSS dac_ctrl
 
 * pin buffers
 xbit1 D BITB VDD VSS inv

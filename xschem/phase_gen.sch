@@ -7,9 +7,13 @@ E {}
 C {ipin.sym} -600 -500 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -600 -480 0 0 {name=p2 lab=RUN}
 C {opin.sym} -560 -500 0 0 {name=p3 lab=P1}
+C {opin.sym} -660 -500 0 0 {name=p10 lab=P1B}
 C {opin.sym} -560 -480 0 0 {name=p4 lab=P1E}
+C {opin.sym} -660 -480 0 0 {name=p11 lab=P1EB}
 C {opin.sym} -560 -460 0 0 {name=p5 lab=P2}
+C {opin.sym} -660 -460 0 0 {name=p12 lab=P2B}
 C {opin.sym} -560 -440 0 0 {name=p6 lab=P2E}
+C {opin.sym} -660 -440 0 0 {name=p13 lab=P2EB}
 C {opin.sym} -560 -420 0 0 {name=p7 lab=CKC}
 C {iopin.sym} -600 -460 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -600 -440 0 0 {name=p9 lab=VSS}
@@ -80,24 +84,24 @@ T {tied NAND, off stack in power-down} 560 -170 0 0 0.2 0.2 {}
 C {nand2.sym} 600 -100 0 0 {name=x7}
 C {lab_pin.sym} 560 -110 0 0 {name=l51 lab=sharp1}
 C {lab_pin.sym} 560 -90 0 0 {name=l52 lab=sharp1}
-C {lab_pin.sym} 640 -100 0 0 {name=l53 lab=drive1}
+C {lab_pin.sym} 640 -100 0 0 {name=l53 lab=P1B}
 C {lab_pin.sym} 600 -130 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 600 -70 0 0 {name=l55 lab=VSS}
 T {driver for 40 fF of switch gates} 760 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l56 lab=VDD}
-C {lab_pin.sym} 780 -200 0 0 {name=l57 lab=drive1}
+C {lab_pin.sym} 780 -200 0 0 {name=l57 lab=P1B}
 C {lab_pin.sym} 820 -170 0 0 {name=l58 lab=P1}
 C {lab_pin.sym} 820 -200 0 0 {name=l59 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -60 0 0 {name=M6 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -90 0 0 {name=l60 lab=P1}
-C {lab_pin.sym} 780 -60 0 0 {name=l61 lab=drive1}
+C {lab_pin.sym} 780 -60 0 0 {name=l61 lab=P1B}
 C {lab_pin.sym} 820 -30 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 820 -60 0 0 {name=l63 lab=VSS}
 T {run_n forces P1E low at once when RUN falls, because clk_n falls with it and would let P1E rise again} 960 -230 0 0 0.2 0.2 {}
 T {series pull-up keeps P1E rising after P1} 960 -170 0 0 0.2 0.2 {}
 C {nor3.sym} 1000 -100 0 0 {name=x8}
-C {lab_pin.sym} 960 -120 0 0 {name=l64 lab=drive1}
+C {lab_pin.sym} 960 -120 0 0 {name=l64 lab=P1B}
 C {lab_pin.sym} 960 -100 0 0 {name=l65 lab=run_n}
 C {lab_pin.sym} 960 -80 0 0 {name=l66 lab=clk_n}
 C {lab_pin.sym} 1040 -100 0 0 {name=l115 lab=P1E}
@@ -130,21 +134,21 @@ C {lab_pin.sym} 400 330 0 0 {name=l90 lab=VSS}
 C {nand2.sym} 600 300 0 0 {name=x10}
 C {lab_pin.sym} 560 290 0 0 {name=l91 lab=sharp2}
 C {lab_pin.sym} 560 310 0 0 {name=l92 lab=sharp2}
-C {lab_pin.sym} 640 300 0 0 {name=l93 lab=drive2}
+C {lab_pin.sym} 640 300 0 0 {name=l93 lab=P2B}
 C {lab_pin.sym} 600 270 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 600 330 0 0 {name=l95 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=M11 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l96 lab=VDD}
-C {lab_pin.sym} 780 200 0 0 {name=l97 lab=drive2}
+C {lab_pin.sym} 780 200 0 0 {name=l97 lab=P2B}
 C {lab_pin.sym} 820 230 0 0 {name=l98 lab=P2}
 C {lab_pin.sym} 820 200 0 0 {name=l99 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 340 0 0 {name=M12 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 310 0 0 {name=l100 lab=P2}
-C {lab_pin.sym} 780 340 0 0 {name=l101 lab=drive2}
+C {lab_pin.sym} 780 340 0 0 {name=l101 lab=P2B}
 C {lab_pin.sym} 820 370 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 820 340 0 0 {name=l103 lab=VSS}
 C {nor3.sym} 1000 300 0 0 {name=x11}
-C {lab_pin.sym} 960 280 0 0 {name=l104 lab=drive2}
+C {lab_pin.sym} 960 280 0 0 {name=l104 lab=P2B}
 C {lab_pin.sym} 960 300 0 0 {name=l105 lab=run_n}
 C {lab_pin.sym} 960 320 0 0 {name=l106 lab=CLK}
 C {lab_pin.sym} 1040 300 0 0 {name=l116 lab=P2E}
@@ -160,3 +164,14 @@ C {lab_pin.sym} 1300 -370 0 0 {name=l112 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 -400 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1400 -430 0 0 {name=l113 lab=P2}
 C {lab_pin.sym} 1400 -370 0 0 {name=l114 lab=VSS}
+T {early-phase complements for the switches} 1000 -300 0 0 0.3 0.3 {}
+C {inv.sym} 1040 -200 0 0 {name=x12}
+C {lab_pin.sym} 1000 -200 0 0 {name=l901 lab=P1E}
+C {lab_pin.sym} 1080 -200 0 0 {name=l902 lab=P1EB}
+C {lab_pin.sym} 1040 -230 0 0 {name=l903 lab=VDD}
+C {lab_pin.sym} 1040 -170 0 0 {name=l904 lab=VSS}
+C {inv.sym} 1240 -200 0 0 {name=x13}
+C {lab_pin.sym} 1200 -200 0 0 {name=l905 lab=P2E}
+C {lab_pin.sym} 1280 -200 0 0 {name=l906 lab=P2EB}
+C {lab_pin.sym} 1240 -230 0 0 {name=l907 lab=VDD}
+C {lab_pin.sym} 1240 -170 0 0 {name=l908 lab=VSS}

@@ -12,11 +12,17 @@ C {iopin.sym} -400 -300 0 0 {name=pVCM lab=VCM}
 C {iopin.sym} -400 -280 0 0 {name=pVIP lab=VIP}
 C {iopin.sym} -400 -260 0 0 {name=pVIN lab=VIN}
 C {ipin.sym} -400 -240 0 0 {name=pSELP lab=SELP}
+C {ipin.sym} -500 -240 0 0 {name=pSELPB lab=SELPB}
 C {ipin.sym} -400 -220 0 0 {name=pSELN lab=SELN}
+C {ipin.sym} -500 -220 0 0 {name=pSELNB lab=SELNB}
 C {ipin.sym} -400 -200 0 0 {name=pP1 lab=P1}
+C {ipin.sym} -500 -200 0 0 {name=pP1B lab=P1B}
 C {ipin.sym} -400 -180 0 0 {name=pP1E lab=P1E}
+C {ipin.sym} -500 -180 0 0 {name=pP1EB lab=P1EB}
 C {ipin.sym} -400 -160 0 0 {name=pP2E lab=P2E}
+C {ipin.sym} -500 -160 0 0 {name=pP2EB lab=P2EB}
 C {ipin.sym} -400 -140 0 0 {name=pHOLD lab=HOLD}
+C {ipin.sym} -500 -140 0 0 {name=pHOLDB lab=HOLDB}
 C {iopin.sym} -400 -120 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} -400 -100 0 0 {name=pVSS lab=VSS}
 T {outer plates take the input in phase 1 and the reference in phase 2} 0 -460 0 0 0.3 0.3 {}
@@ -143,37 +149,6 @@ C {lab_pin.sym} 1000 530 0 0 {name=l90 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 470 0 0 {name=l91 lab=VIN}
 C {lab_pin.sym} 1100 530 0 0 {name=l92 lab=VSS}
-T {local complements} 0 660 0 0 0.3 0.3 {}
-C {inv.sym} 0 700 0 0 {name=x20}
-C {lab_pin.sym} -40 700 0 0 {name=l93 lab=P1}
-C {lab_pin.sym} 40 700 0 0 {name=l94 lab=P1B}
-C {lab_pin.sym} 0 670 0 0 {name=l95 lab=VDD}
-C {lab_pin.sym} 0 730 0 0 {name=l96 lab=VSS}
-C {inv.sym} 150 700 0 0 {name=x21}
-C {lab_pin.sym} 110 700 0 0 {name=l97 lab=P1E}
-C {lab_pin.sym} 190 700 0 0 {name=l98 lab=P1EB}
-C {lab_pin.sym} 150 670 0 0 {name=l99 lab=VDD}
-C {lab_pin.sym} 150 730 0 0 {name=l100 lab=VSS}
-C {inv.sym} 300 700 0 0 {name=x22}
-C {lab_pin.sym} 260 700 0 0 {name=l101 lab=P2E}
-C {lab_pin.sym} 340 700 0 0 {name=l102 lab=P2EB}
-C {lab_pin.sym} 300 670 0 0 {name=l103 lab=VDD}
-C {lab_pin.sym} 300 730 0 0 {name=l104 lab=VSS}
-C {inv.sym} 450 700 0 0 {name=x23}
-C {lab_pin.sym} 410 700 0 0 {name=l105 lab=SELP}
-C {lab_pin.sym} 490 700 0 0 {name=l106 lab=SELPB}
-C {lab_pin.sym} 450 670 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 450 730 0 0 {name=l108 lab=VSS}
-C {inv.sym} 600 700 0 0 {name=x24}
-C {lab_pin.sym} 560 700 0 0 {name=l109 lab=SELN}
-C {lab_pin.sym} 640 700 0 0 {name=l110 lab=SELNB}
-C {lab_pin.sym} 600 670 0 0 {name=l111 lab=VDD}
-C {lab_pin.sym} 600 730 0 0 {name=l112 lab=VSS}
-C {inv.sym} 750 700 0 0 {name=x25}
-C {lab_pin.sym} 710 700 0 0 {name=l113 lab=HOLD}
-C {lab_pin.sym} 790 700 0 0 {name=l114 lab=HOLDB}
-C {lab_pin.sym} 750 670 0 0 {name=l115 lab=VDD}
-C {lab_pin.sym} 750 730 0 0 {name=l116 lab=VSS}
 T {plates parked on VCM while held, so that no node floats} 1000 -100 0 0 0.3 0.3 {}
 C {tg.sym} 1000 0 0 0 {name=x13}
 C {lab_pin.sym} 960 0 0 0 {name=l501 lab=OPP}

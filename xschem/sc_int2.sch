@@ -11,12 +11,16 @@ C {iopin.sym} -400 -320 0 0 {name=pAIN lab=AIN}
 C {iopin.sym} -400 -300 0 0 {name=pV2P lab=V2P}
 C {iopin.sym} -400 -280 0 0 {name=pV2N lab=V2N}
 C {iopin.sym} -400 -260 0 0 {name=pVCM lab=VCM}
-C {iopin.sym} -400 -240 0 0 {name=pVCMI lab=VCMI}
 C {ipin.sym} -400 -220 0 0 {name=pP1 lab=P1}
+C {ipin.sym} -500 -220 0 0 {name=pP1B lab=P1B}
 C {ipin.sym} -400 -200 0 0 {name=pP1E lab=P1E}
+C {ipin.sym} -500 -200 0 0 {name=pP1EB lab=P1EB}
 C {ipin.sym} -400 -180 0 0 {name=pP2 lab=P2}
+C {ipin.sym} -500 -180 0 0 {name=pP2B lab=P2B}
 C {ipin.sym} -400 -160 0 0 {name=pP2E lab=P2E}
+C {ipin.sym} -500 -160 0 0 {name=pP2EB lab=P2EB}
 C {ipin.sym} -400 -140 0 0 {name=pHOLD lab=HOLD}
+C {ipin.sym} -500 -140 0 0 {name=pHOLDB lab=HOLDB}
 C {iopin.sym} -400 -120 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} -400 -100 0 0 {name=pVSS lab=VSS}
 T {Cs2 tracks VIP against VCMI in phase 2, then moves to VCM and AIP in phase 1} 0 -460 0 0 0.3 0.3 {}
@@ -37,7 +41,7 @@ C {lab_pin.sym} 210 -30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 210 30 0 0 {name=l12 lab=VSS}
 C {tg.sym} 400 0 0 0 {name=x3}
 C {lab_pin.sym} 360 0 0 0 {name=l13 lab=SBP}
-C {lab_pin.sym} 440 0 0 0 {name=l14 lab=VCMI}
+C {lab_pin.sym} 440 0 0 0 {name=l14 lab=VCM}
 C {lab_pin.sym} 390 -30 0 0 {name=l15 lab=P2E}
 C {lab_pin.sym} 390 30 0 0 {name=l16 lab=P2EB}
 C {lab_pin.sym} 410 -30 0 0 {name=l17 lab=VDD}
@@ -65,7 +69,7 @@ C {lab_pin.sym} 210 170 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 210 230 0 0 {name=l36 lab=VSS}
 C {tg.sym} 400 200 0 0 {name=x9}
 C {lab_pin.sym} 360 200 0 0 {name=l37 lab=SBN}
-C {lab_pin.sym} 440 200 0 0 {name=l38 lab=VCMI}
+C {lab_pin.sym} 440 200 0 0 {name=l38 lab=VCM}
 C {lab_pin.sym} 390 170 0 0 {name=l39 lab=P2E}
 C {lab_pin.sym} 390 230 0 0 {name=l40 lab=P2EB}
 C {lab_pin.sym} 410 170 0 0 {name=l41 lab=VDD}
@@ -80,7 +84,7 @@ C {lab_pin.sym} 610 230 0 0 {name=l48 lab=VSS}
 T {park while held: inputs on VCMI, outputs on VCM, Cf reset} 800 -100 0 0 0.3 0.3 {}
 C {tg.sym} 800 0 0 0 {name=x5}
 C {lab_pin.sym} 760 0 0 0 {name=l49 lab=AIP}
-C {lab_pin.sym} 840 0 0 0 {name=l50 lab=VCMI}
+C {lab_pin.sym} 840 0 0 0 {name=l50 lab=VCM}
 C {lab_pin.sym} 790 -30 0 0 {name=l51 lab=HOLD}
 C {lab_pin.sym} 790 30 0 0 {name=l52 lab=HOLDB}
 C {lab_pin.sym} 810 -30 0 0 {name=l53 lab=VDD}
@@ -94,7 +98,7 @@ C {lab_pin.sym} 1010 -30 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 1010 30 0 0 {name=l60 lab=VSS}
 C {tg.sym} 800 200 0 0 {name=x11}
 C {lab_pin.sym} 760 200 0 0 {name=l61 lab=AIN}
-C {lab_pin.sym} 840 200 0 0 {name=l62 lab=VCMI}
+C {lab_pin.sym} 840 200 0 0 {name=l62 lab=VCM}
 C {lab_pin.sym} 790 170 0 0 {name=l63 lab=HOLD}
 C {lab_pin.sym} 790 230 0 0 {name=l64 lab=HOLDB}
 C {lab_pin.sym} 810 170 0 0 {name=l65 lab=VDD}
@@ -139,32 +143,6 @@ C {lab_pin.sym} 1000 530 0 0 {name=l90 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1100 470 0 0 {name=l91 lab=V2N}
 C {lab_pin.sym} 1100 530 0 0 {name=l92 lab=VSS}
-T {local complements} 0 660 0 0 0.3 0.3 {}
-C {inv.sym} 0 700 0 0 {name=x20}
-C {lab_pin.sym} -40 700 0 0 {name=l93 lab=P1}
-C {lab_pin.sym} 40 700 0 0 {name=l94 lab=P1B}
-C {lab_pin.sym} 0 670 0 0 {name=l95 lab=VDD}
-C {lab_pin.sym} 0 730 0 0 {name=l96 lab=VSS}
-C {inv.sym} 150 700 0 0 {name=x21}
-C {lab_pin.sym} 110 700 0 0 {name=l97 lab=P1E}
-C {lab_pin.sym} 190 700 0 0 {name=l98 lab=P1EB}
-C {lab_pin.sym} 150 670 0 0 {name=l99 lab=VDD}
-C {lab_pin.sym} 150 730 0 0 {name=l100 lab=VSS}
-C {inv.sym} 300 700 0 0 {name=x22}
-C {lab_pin.sym} 260 700 0 0 {name=l101 lab=P2}
-C {lab_pin.sym} 340 700 0 0 {name=l102 lab=P2B}
-C {lab_pin.sym} 300 670 0 0 {name=l103 lab=VDD}
-C {lab_pin.sym} 300 730 0 0 {name=l104 lab=VSS}
-C {inv.sym} 450 700 0 0 {name=x23}
-C {lab_pin.sym} 410 700 0 0 {name=l105 lab=P2E}
-C {lab_pin.sym} 490 700 0 0 {name=l106 lab=P2EB}
-C {lab_pin.sym} 450 670 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 450 730 0 0 {name=l108 lab=VSS}
-C {inv.sym} 600 700 0 0 {name=x24}
-C {lab_pin.sym} 560 700 0 0 {name=l109 lab=HOLD}
-C {lab_pin.sym} 640 700 0 0 {name=l110 lab=HOLDB}
-C {lab_pin.sym} 600 670 0 0 {name=l111 lab=VDD}
-C {lab_pin.sym} 600 730 0 0 {name=l112 lab=VSS}
 T {Cs2 plates parked on VCM while held, so that no node floats} 1200 -100 0 0 0.3 0.3 {}
 C {tg.sym} 1200 0 0 0 {name=x13}
 C {lab_pin.sym} 1160 0 0 0 {name=l501 lab=SAP}
