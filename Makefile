@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: netlist typ corners mc wake amp pd test signoff clean
+.PHONY: netlist typ corners mc wake amp pd crossings test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -38,6 +38,17 @@ amp: netlist
 
 pd: netlist
 	signoff sim $(CONFIG) pd --corner ff_hot
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := ff_hot_lv,ff_cold,ss_cold_bcs,ff_hot_wcs,ss_cold
+build/crossings.toml: $(CONFIG) benches/crossing_corners.toml
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+crossings: netlist build/crossings.toml
+	for bench in amp charge logic release; do \
+		signoff sim build/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings-$$bench || exit 1; \
+	done
 
 test:
 	tclsh tests/measure_test.tcl

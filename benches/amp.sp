@@ -8,19 +8,30 @@ vddb vddb 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vcm}
 vpd pd 0 0
+vrefn vrefn_pin 0 {vrefn}
+rrefn vrefn_pin vrefn 1k
+
+* park the clocks in phase 1
+vp1 p1 0 {vdd}
+vp1b p1b 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vdd}
+vhold hold 0 0
+vholdb holdb 0 {vdd}
 
 * source IBIAS from a supply that stops at VDD
 vib vib 0 {vdd}
 bib vib ibias i = {ibias}*max(0, min(1, (v(vib)-v(ibias))/0.05))
 
 xbias ibias pd vbn vddb vss bias
-xdut aip ain v2p v2n vcm vbn pd vdda vss ota
+xdut aip ain v2p v2n vcm vrefn vbn pd p1 p1b p2 p2b hold holdb vdda vss ota
 
 * load with sc_int2 in phase 1
-xcsp aip vcm cap_cmim w=2.83e-6 l=2.83e-6 m=1
-xcsn ain vcm cap_cmim w=2.83e-6 l=2.83e-6 m=1
-xcfp fbn aip cap_cmim w=4.03e-6 l=4.03e-6 m=1
-xcfn fbp ain cap_cmim w=4.03e-6 l=4.03e-6 m=1
+* Cs2 = 25 fF and Cf = 50 fF at 1.5 fF/um2 plus 40 aF/um of edge
+xcsp aip vcm cap_cmim w=4.03e-6 l=4.03e-6 m=1
+xcsn ain vcm cap_cmim w=4.03e-6 l=4.03e-6 m=1
+xcfp fbn aip cap_cmim w=5.72e-6 l=5.72e-6 m=1
+xcfn fbp ain cap_cmim w=5.72e-6 l=5.72e-6 m=1
 
 * add comparator inputs and wiring
 ccmpp v2p 0 10f
@@ -34,6 +45,18 @@ xwirein ain 0 cparasitic c=3f
 * An inductor is used because a large resistor lets gate leakage (tens of pA) pull the inputs off VCM.
 ldcp aip vcm 1e12
 ldcn ain vcm 1e12
+
+* hold the NMOS gates at their restored level for DC only
+* The restore keeps each gate a fixed VCM - VREFN below its input, so the tie follows the input.
+vshp aip shp {vcm-vrefn}
+vshn ain shn {vcm-vrefn}
+lgnp xdut.gnp shp 1e12
+lgnn xdut.gnn shn 1e12
+
+* model the switched restore cap (12.5 fF at 1 MHz) as its 80 MOhm equivalent
+* Without it, gate leakage against the level-shift cap sets the NMOS gate below a few kHz.
+rrsp xdut.gnp shp 80e6
+rrsn xdut.gnn shn 80e6
 
 * break the feedback wires for Tian's injection
 vzn xn v2n dc 0 ac 0
@@ -58,6 +81,13 @@ let vtail_p_mv = 1000*(v(vdda)-v(xdut.ptail))
 let vocm_err_mv = 1000*((v(v2p)+v(v2n))/2-v(vcm))
 let iota_ua = -1e6*i(vdda)
 let ibias_ua = -1e6*(i(vddb)+i(vib))
+let vgn_op = v(xdut.gnp)
+let itail_op = 1e6*@n.xdut.xm6.nsg13_lv_nmos[ids]
+let gm_id_n_op = @n.xdut.xm4.nsg13_lv_nmos[gm]/@n.xdut.xm4.nsg13_lv_nmos[ids]
+let gm_id_p_op = @n.xdut.xm2.nsg13_lv_pmos[gm]/abs(@n.xdut.xm2.nsg13_lv_pmos[ids])
+let vds_n_op = v(v2n)-v(xdut.ntail)
+let vsd_p_op = v(xdut.ptail)-v(v2n)
+let vout_diff_op = v(v2p)-v(v2n)
 
 echo "running differential loop, voltage injection"
 alter @vzn[acmag] = 1
@@ -68,6 +98,8 @@ let tv = -(v(v2n)-v(v2p))/(v(xn)-v(xp))
 let avd = (v(v2p)-v(v2n))/(v(aip)-v(ain))
 let gain_db = -999
 meas ac gain_db find vdb(avd) at=10
+let gain_mid_db = -999
+meas ac gain_mid_db find vdb(avd) at=1e5
 
 echo "running differential loop, current injection"
 alter @vzn[acmag] = 0
@@ -108,6 +140,7 @@ let tcm_dc = tcm_db[0]
 
 * collect the figures, keeping failed measures visible
 let gain = ac1.gain_db
+let gain_mid = ac1.gain_mid_db
 let pm_dm = -999
 if ac2.ph_dm > -900
   let pm_dm = 180 + ac2.ph_dm
@@ -124,7 +157,17 @@ let vtail_p = op1.vtail_p_mv
 let vocm_err = op1.vocm_err_mv
 let iota = op1.iota_ua
 let ibias = op1.ibias_ua
+let vgn = op1.vgn_op
+let itail = op1.itail_op
+let gm_id_n = op1.gm_id_n_op
+let gm_id_p = op1.gm_id_p_op
+let vds_n = 1000*op1.vds_n_op
+let vsd_p = 1000*op1.vsd_p_op
+
+* refer the open-loop output offset to the input through the DC gain
+let vos = 1000*op1.vout_diff_op/10^(gain/20)
 echo "gain_db = $&gain"
+echo "gain_mid_db = $&gain_mid"
 echo "pm_dm_deg = $&pm_dm"
 echo "pm_cm_deg = $&pm_cm"
 echo "vtail_n_mv = $&vtail_n"
@@ -136,4 +179,11 @@ echo "loop_cm_dc_db = $&tcm_dc"
 echo "fu_cm_mhz = $&fu_cm_mhz"
 echo "iota_ua = $&iota"
 echo "ibias_ua = $&ibias"
+echo "vgn_v = $&vgn"
+echo "itail_ua = $&itail"
+echo "gm_id_n = $&gm_id_n"
+echo "gm_id_p = $&gm_id_p"
+echo "vds_n_mv = $&vds_n"
+echo "vsd_p_mv = $&vsd_p"
+echo "vos_mv = $&vos"
 .endc

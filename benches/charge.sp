@@ -40,7 +40,7 @@ xdac d db p2 selp selpb seln selnb vdd 0 dac_ctrl
 xbias ibias 0 vbn vdd 0 bias
 xint1 inp inn vrefp vrefn vcm vip vin selp selpb seln selnb p1 p1b p1e p1eb p2e p2eb hold run vdd 0 sc_int1
 xint2 vip vin aip ain v2p v2n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb hold run vdd 0 sc_int2
-xota aip ain v2p v2n vcm vbn 0 vdd 0 ota
+xota aip ain v2p v2n vcm vrefn vbn 0 p1 p1b p2 p2b hold run vdd 0 ota
 ccmpp v2p 0 10f
 ccmpn v2n 0 10f
 cckc ckc 0 10f

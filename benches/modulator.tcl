@@ -100,8 +100,22 @@ proc measured {text name} {
     return $value
 }
 set t_rdy [measured $text t_rdy]
-if {![regexp -line {Total analysis time \(seconds\) = (\S+)} $text -> cpu]} {
-    puts stderr "modulator: ngspice printed no analysis time"
+
+# Simulator effort: Newton iterations a timepoint and rejected share
+foreach {key pattern} {
+    cpu {Total analysis time \(seconds\) = (\S+)}
+    iterations {Transient iterations = (\S+)}
+    accepted {Accepted timepoints = (\S+)}
+    rejected {Rejected timepoints = (\S+)}
+} {
+    if {![regexp -line $pattern $text -> effort($key)] || ![string is double -strict $effort($key)]} {
+        puts stderr "modulator: ngspice printed no '$key' figure"
+        exit 1
+    }
+}
+set points [expr {$effort(accepted) + $effort(rejected)}]
+if {$points <= 0} {
+    puts stderr "modulator: ngspice reported no timepoints"
     exit 1
 }
 
@@ -123,6 +137,9 @@ foreach {source volts} [list vdd $vdd vrefp $env(SIGNOFF_VREFP) vrefn $env(SIGNO
 
 puts [format "rdy_us = %.3f" [expr {$t_rdy * 1e6}]]
 puts [format "density = %.5f" $density]
-puts "cpu_s = $cpu"
+puts "cpu_s = $effort(cpu)"
+puts [format "iterations_per_point = %.2f" [expr {$effort(iterations) / $points}]]
+puts [format "rejected_pct = %.1f" [expr {100.0 * $effort(rejected) / $points}]]
+puts [format "points_per_cycle = %.0f" [expr {$points * $period / $stop}]]
 puts [format "density_err_pct = %.4f" $error]
 puts [format "power_uw = %.4f" [expr {$power * 1e6}]]

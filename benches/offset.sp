@@ -18,17 +18,18 @@ rinp vcm_s inp {rsrc}
 rinn vcm_s inn {rsrc}
 bibias vdd ibias i = {ibias} * (1 - exp(-max(v(vdd) - v(ibias), 0) / 0.05))
 
-* clock, run and hold; held for two cycles, then running
+* clock, run and hold; held for one cycle, then running
+* The operating point already holds the settled bias, so one held cycle is enough.
 vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
-vrun run_s 0 pwl(0 0 {2 / fclk} 0 {2 / fclk + tedge} {vdd})
-vhold hold_s 0 pwl(0 {vdd} {2 / fclk} {vdd} {2 / fclk + tedge} 0)
+vrun run_s 0 pwl(0 0 {1 / fclk} 0 {1 / fclk + tedge} {vdd})
+vhold hold_s 0 pwl(0 {vdd} {1 / fclk} {vdd} {1 / fclk + tedge} 0)
 rclk clk_s clk {rsrc}
 rrun run_s run {rsrc}
 rhold hold_s hold {rsrc}
 
 * forced bit pattern 1100, changing in phase 1
-vd d_s 0 pulse(0 {vdd} {2.25 / fclk} {tedge} {tedge} {2 / fclk - tedge} {4 / fclk})
-vdb db_s 0 pulse({vdd} 0 {2.25 / fclk} {tedge} {tedge} {2 / fclk - tedge} {4 / fclk})
+vd d_s 0 pulse(0 {vdd} {1.25 / fclk} {tedge} {tedge} {2 / fclk - tedge} {4 / fclk})
+vdb db_s 0 pulse({vdd} 0 {1.25 / fclk} {tedge} {tedge} {2 / fclk - tedge} {4 / fclk})
 rd d_s d {rsrc}
 rdb db_s db {rsrc}
 
@@ -38,7 +39,7 @@ xdac d db p2 selp selpb seln selnb vdd 0 dac_ctrl
 xbias ibias 0 vbn vdd 0 bias
 xint1 inp inn vrefp vrefn vcm vip vin selp selpb seln selnb p1 p1b p1e p1eb p2e p2eb hold run vdd 0 sc_int1
 xint2 vip vin aip ain v2p v2n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb hold run vdd 0 sc_int2
-xota aip ain v2p v2n vcm vbn 0 vdd 0 ota
+xota aip ain v2p v2n vcm vrefn vbn 0 p1 p1b p2 p2b hold run vdd 0 ota
 
 * comparator input load
 ccmpp v2p 0 10f
@@ -48,9 +49,12 @@ cckc ckc 0 10f
 * the fitted intercepts are tens of microvolts, so this run keeps the tight tolerances
 .option reltol=1e-4 trtol=7 abstol=1e-12 vntol=1e-6
 .save v(vip) v(vin) v(v2p) v(v2n) v(d)
-.tran 2n {68 / fclk} 0 5n
+* The step limit only has to resolve the settled levels between edges.
+.tran 2n {66 / fclk} 0 50n
 .control
+echo "running: 64 cycles at zero input"
 run
+rusage all
 wrdata vi.txt v(vip)-v(vin)
 wrdata v2.txt v(v2p)-v(v2n)
 wrdata d.txt v(d)

@@ -52,6 +52,16 @@ run
 let supply = -(i(vdd) + i(vrefp) + i(vrefn) + i(vcm) + i(vinp) + i(vinn) + i(vib))
 meas tran ipd_conversion avg supply from=50u to=55u
 
+* split the power-down current by pin
+let pin_vdd = -1e9 * i(vdd)
+let pin_vcm = -1e9 * i(vcm)
+let pin_ibias = -1e9 * i(vib)
+let pin_other = -1e9 * (i(vrefp) + i(vrefn) + i(vinp) + i(vinn))
+meas tran ipd_vdd_na avg pin_vdd from=50u to=55u
+meas tran ipd_vcm_na avg pin_vcm from=50u to=55u
+meas tran ipd_ibias_na avg pin_ibias from=50u to=55u
+meas tran ipd_other_na avg pin_other from=50u to=55u
+
 echo "running: held in power-down, tail gate started at VSS"
 alterparam pd_hold = 1
 alterparam force_on = 1

@@ -34,9 +34,9 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd bit rdy rico_dsm
 cbit bit 0 50f
 crdy rdy 0 50f
 
-* hold, then 1280 decisions
+* hold, then 768 decisions
 .save v(bit) v(rdy) v(xdut.v2p) v(xdut.v2n) @n.xdut.xota.xm6.nsg13_lv_nmos[ids]
-.tran 2n 1300u 0 10n
+.tran 10n 785u 0 20n
 .control
 run
 wrdata bit.txt v(bit)

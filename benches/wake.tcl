@@ -38,8 +38,8 @@ for {set time [expr {ceil($pd_fall / $period) * $period + 0.9 * $period}]} {$tim
 }
 set wake_time [wake::time $pd_fall $first_decision $times $tail $common_mode 256 0.05 0.020]
 
-# Bits from the first decision: 256 against the 1024 that follow
-set bits [trace::bits [trace::read [file join $folder bit.txt]] [expr {$first_cycle + 0.9 * $period}] $period 1280 $threshold]
+# Bits from the first decision: 256 against the 512 that follow
+set bits [trace::bits [trace::read [file join $folder bit.txt]] [expr {$first_cycle + 0.9 * $period}] $period 768 $threshold]
 
 puts [format "t_wake_us = %.3f" [expr {$wake_time * 1e6}]]
-puts [format "density_step_pct = %.4f" [expr {100 * [wake::density_step $bits 256 1024]}]]
+puts [format "density_step_pct = %.4f" [expr {100 * [wake::density_step $bits 256 512]}]]

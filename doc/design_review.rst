@@ -123,3 +123,99 @@ the specification only; each of its cases was then checked against the circuit a
        integrator benches on its extracted netlist, with the layout fault.
      - signoff run on that configuration.
      - no (core not drawn)
+
+The review of the first circuit (rows 10 to 15) and the review of the revised plan (rows 16
+to 20) were made by reading the netlists and waveforms of the first circuit and by repeating
+its failing runs. Their figures are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 10
+     - The whole modulator stopped with 'timestep too small' at ss_cold (x = +0.5 at
+       294.5 us, the wake run at 143.5 us, the charge deck at its operating point), with
+       NAND and NOR stack nodes below VSS and 9.2 Newton iterations a timepoint.
+     - serious
+     - Every stack node carries its estimated load, the slow-ramp delay cells of
+       phase_gen are replaced, and Gear and the kit's models stay as they are.
+     - modulator at ss_cold and x = +0.5, wake and charge at ss_cold, each run to its
+       end; the modulator bench prints iterations_per_point and rejected_pct.
+     - yes
+   * - 11
+     - One 512-cycle run cost 22 CPU-minutes with 325 MOS devices, so the sign-off run
+       could not finish within CI's limit on a 2-core machine.
+     - serious
+     - 200 MOS devices or fewer, complements made once and routed, fewer edges a cycle.
+     - the modulator bench prints cpu_s and points_per_cycle; CI prints each part's time.
+     - yes
+   * - 12
+     - The offset missed its row with Cs2 = 12.5 fF (sigma 1.48 mV over 29 seeds).
+     - serious
+     - Cs2 = 25 fF and Cf = 50 fF, with Cs and Ci doubled (row 16).
+     - offset bench, 30 seeds at tt; split runs per cause in the design notes.
+     - yes
+   * - 13
+     - The NMOS input pair ran in moderate inversion (gm/Id = 11.8 per volt), because it
+       shared the PMOS pair's gate voltage.
+     - moderate
+     - The NMOS gates get their own common mode (VREFN) through a level-shift capacitor,
+       restored from VCM and VREFN by a switched capacitor and set by HOLD.
+     - amp bench rows gm_id_n and gm_id_p at every corner.
+     - yes
+   * - 14
+     - Power-down current was 88.9 nA at ff_hot, against a plan of 60 nA.
+     - moderate
+     - Fewer devices, short-L logic, park switches that do not leak from VCM.
+     - pd bench at ff_hot, split by pin; crossing run at ff, 85 C, 1.08 V.
+     - yes
+   * - 15
+     - The first review's polarity test had the wrong sign for the loop equation.
+     - moderate
+     - With D high and zero input, Vi rises by about alpha times 0.5 V a cycle and V2
+       falls.
+     - charge bench rows loop_polarity_vi and loop_polarity_v2.
+     - yes
+   * - 16
+     - Doubling Cs2 alone raises the referral factor 1 + Cs2/Cs from 1.25 to 1.5, which
+       leaves the amplifier's share larger.
+     - serious
+     - Cs = 100 fF, Ci = 4 pF, Cs2 = 25 fF, Cf = 50 fF, judged on 30 seeds.
+     - offset bench, 30 seeds at tt.
+     - yes
+   * - 17
+     - A level shift restored from the live summing node stores the amplifier's error and
+       raises the offset by 1 + gm,n/gm,p.
+     - serious
+     - The restore capacitor is charged between VCM and VREFN in phase 2 and placed
+       across the level-shift capacitor in phase 1; HOLD sets the shift directly.
+     - offset bench; amp bench at every corner.
+     - yes
+   * - 18
+     - 370 timepoints a cycle would cost 12 CPU-minutes a run even at 200 devices.
+     - serious
+     - 180 timepoints a cycle or fewer: aligned edges, no slow ramps, no floating stack
+       nodes.
+     - modulator bench prints points_per_cycle, iterations_per_point and cpu_s.
+     - yes
+   * - 19
+     - The wake fault rerun on the wake bench at every corner, and a 1280-decision wake
+       run, put the sign-off run over its budget.
+     - moderate
+     - The wake fault is aimed at a 20-cycle release bench, and the settled density is
+       taken over 512 bits (768 decisions a wake run).
+     - release bench row release_hold and its planted fault; CI prints each part's time.
+     - yes
+   * - 20
+     - With a level shift, the NMOS gates of the amp bench had no DC path in .op and .ac.
+     - moderate
+     - Each NMOS gate is tied to its restored level through 1e12 H, with the restore
+       capacitor's 80 MOhm equivalent across the tie.
+     - amp bench prints vgn_v and itail_ua.
+     - yes

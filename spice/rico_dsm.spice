@@ -8,7 +8,7 @@ xphase CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB CKC VDD VSS phase_gen
 
 * bias and amplifier; the amplifier inputs rest at VCM as well
 xbias IBIAS PD VBN VDD VSS bias
-xota AIP AIN V2P V2N VCM VBN PD VDD VSS ota
+xota AIP AIN V2P V2N VCM VREFN VBN PD P1 P1B P2 P2B HOLD RUN VDD VSS ota
 
 * passive first integrator, active second integrator; RUN is the complement of HOLD
 xint1 INP INN VREFP VREFN VCM VIP VIN SELP SELPB SELN SELNB P1 P1B P1E P1EB P2E P2EB HOLD RUN VDD VSS sc_int1
@@ -21,8 +21,7 @@ xdac D DB P2 SELP SELPB SELN SELNB VDD VSS dac_ctrl
 * pin buffers
 xbit1 D BITB VDD VSS inv
 xbit2 BITB BIT VDD VSS inv
-xrdy1 RUN RDYB VDD VSS inv
-xrdy2 RDYB RDY VDD VSS inv
+xrdy HOLD RDY VDD VSS inv
 
 * top-level routing loads
 xw1 P1 VSS cparasitic c=5f

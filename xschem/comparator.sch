@@ -71,53 +71,35 @@ C {lab_pin.sym} 20 190 0 0 {name=l41 lab=tail}
 C {lab_pin.sym} -20 220 0 0 {name=l42 lab=CKC}
 C {lab_pin.sym} 20 250 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 220 0 0 {name=l44 lab=VSS}
-T {buffers keep the latch load independent of the stored bit} 360 -300 0 0 0.3 0.3 {}
-C {inv.sym} 400 -150 0 0 {name=x1}
-C {lab_pin.sym} 360 -150 0 0 {name=l45 lab=outn}
-C {lab_pin.sym} 440 -150 0 0 {name=l46 lab=set}
-C {lab_pin.sym} 400 -180 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 400 -120 0 0 {name=l48 lab=VSS}
-C {inv.sym} 400 -50 0 0 {name=x2}
-C {lab_pin.sym} 360 -50 0 0 {name=l49 lab=outp}
-C {lab_pin.sym} 440 -50 0 0 {name=l50 lab=reset}
-C {lab_pin.sym} 400 -80 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 400 -20 0 0 {name=l52 lab=VSS}
-T {HOLD presets q = 1 and leaves every high node on a stack of two off NMOS} 360 40 0 0 0.3 0.3 {}
-C {nor2.sym} 520 -150 0 0 {name=x3}
-C {lab_pin.sym} 480 -160 0 0 {name=l53 lab=set}
-C {lab_pin.sym} 480 -140 0 0 {name=l54 lab=HOLD}
-C {lab_pin.sym} 560 -150 0 0 {name=l55 lab=setb}
-C {lab_pin.sym} 520 -180 0 0 {name=l56 lab=VDD}
-C {lab_pin.sym} 520 -120 0 0 {name=l57 lab=VSS}
-C {nand2.sym} 520 -50 0 0 {name=x4}
-C {lab_pin.sym} 480 -60 0 0 {name=l58 lab=reset}
-C {lab_pin.sym} 480 -40 0 0 {name=l59 lab=reset}
-C {lab_pin.sym} 560 -50 0 0 {name=l60 lab=resetb}
-C {lab_pin.sym} 520 -80 0 0 {name=l61 lab=VDD}
-C {lab_pin.sym} 520 -20 0 0 {name=l62 lab=VSS}
-T {SR latch, holds through reset} 600 -220 0 0 0.3 0.3 {}
-C {nand2.sym} 640 -150 0 0 {name=x5}
-C {lab_pin.sym} 600 -160 0 0 {name=l63 lab=setb}
-C {lab_pin.sym} 600 -140 0 0 {name=l64 lab=qb}
-C {lab_pin.sym} 680 -150 0 0 {name=l65 lab=q}
-C {lab_pin.sym} 640 -180 0 0 {name=l66 lab=VDD}
-C {lab_pin.sym} 640 -120 0 0 {name=l67 lab=VSS}
-C {nand2.sym} 640 -50 0 0 {name=x6}
-C {lab_pin.sym} 600 -60 0 0 {name=l68 lab=resetb}
-C {lab_pin.sym} 600 -40 0 0 {name=l69 lab=q}
-C {lab_pin.sym} 680 -50 0 0 {name=l70 lab=qb}
-C {lab_pin.sym} 640 -80 0 0 {name=l71 lab=VDD}
-C {lab_pin.sym} 640 -20 0 0 {name=l72 lab=VSS}
-T {HOLD forces D = DB = 0} 760 -220 0 0 0.3 0.3 {}
-C {nor2.sym} 800 -150 0 0 {name=x7}
-C {lab_pin.sym} 760 -160 0 0 {name=l73 lab=qb}
-C {lab_pin.sym} 760 -140 0 0 {name=l74 lab=HOLD}
-C {lab_pin.sym} 840 -150 0 0 {name=l75 lab=D}
-C {lab_pin.sym} 800 -180 0 0 {name=l76 lab=VDD}
-C {lab_pin.sym} 800 -120 0 0 {name=l77 lab=VSS}
-C {nor2.sym} 800 -50 0 0 {name=x8}
-C {lab_pin.sym} 760 -60 0 0 {name=l78 lab=q}
-C {lab_pin.sym} 760 -40 0 0 {name=l79 lab=HOLD}
-C {lab_pin.sym} 840 -50 0 0 {name=l80 lab=DB}
-C {lab_pin.sym} 800 -80 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 800 -20 0 0 {name=l82 lab=VSS}
+T {SR latch on the precharged outputs, holds through reset} 360 -220 0 0 0.3 0.3 {}
+C {nand2.sym} 400 -150 0 0 {name=x5}
+C {lab_pin.sym} 360 -160 0 0 {name=l63 lab=outn}
+C {lab_pin.sym} 360 -140 0 0 {name=l64 lab=qb}
+C {lab_pin.sym} 440 -150 0 0 {name=l65 lab=q}
+C {lab_pin.sym} 400 -180 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 400 -120 0 0 {name=l67 lab=VSS}
+C {nand2.sym} 400 -50 0 0 {name=x6}
+C {lab_pin.sym} 360 -60 0 0 {name=l68 lab=outp}
+C {lab_pin.sym} 360 -40 0 0 {name=l69 lab=q}
+C {lab_pin.sym} 440 -50 0 0 {name=l70 lab=qb}
+C {lab_pin.sym} 400 -80 0 0 {name=l71 lab=VDD}
+C {lab_pin.sym} 400 -20 0 0 {name=l72 lab=VSS}
+T {HOLD forces D = DB = 0} 560 -220 0 0 0.3 0.3 {}
+T {HOLD presets qb = 0, so the latch has a defined state in power-down and no metastable operating point} 360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l83 lab=qb}
+C {lab_pin.sym} 380 100 0 0 {name=l84 lab=HOLD}
+C {lab_pin.sym} 420 130 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 420 100 0 0 {name=l86 lab=VSS}
+C {nor2.sym} 600 -150 0 0 {name=x7}
+C {lab_pin.sym} 560 -160 0 0 {name=l73 lab=qb}
+C {lab_pin.sym} 560 -140 0 0 {name=l74 lab=HOLD}
+C {lab_pin.sym} 640 -150 0 0 {name=l75 lab=D}
+C {lab_pin.sym} 600 -180 0 0 {name=l76 lab=VDD}
+C {lab_pin.sym} 600 -120 0 0 {name=l77 lab=VSS}
+C {nor2.sym} 600 -50 0 0 {name=x8}
+C {lab_pin.sym} 560 -60 0 0 {name=l78 lab=q}
+C {lab_pin.sym} 560 -40 0 0 {name=l79 lab=HOLD}
+C {lab_pin.sym} 640 -50 0 0 {name=l80 lab=DB}
+C {lab_pin.sym} 600 -80 0 0 {name=l81 lab=VDD}
+C {lab_pin.sym} 600 -20 0 0 {name=l82 lab=VSS}

@@ -9,7 +9,7 @@ C {ipin.sym} -200 -180 0 0 {name=p2 lab=B}
 C {opin.sym} -160 -200 0 0 {name=p3 lab=Y}
 C {iopin.sym} -200 -160 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -140 0 0 {name=p5 lab=VSS}
-T {minimum width, L = 0.3 um against leakage} -200 -260 0 0 0.3 0.3 {}
+T {minimum width} -200 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=A}
@@ -20,14 +20,18 @@ C {lab_pin.sym} 140 -90 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 100 -60 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 140 -30 0 0 {name=l7 lab=Y}
 C {lab_pin.sym} 140 -60 0 0 {name=l8 lab=VDD}
-T {series pair, wider to match the pull-up} 160 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series pair, wider to match the pull-up, L = 0.13 um for low leakage} 160 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l9 lab=Y}
 C {lab_pin.sym} -20 60 0 0 {name=l10 lab=A}
 C {lab_pin.sym} 20 90 0 0 {name=l11 lab=mid}
 C {lab_pin.sym} 20 60 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M4 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l13 lab=mid}
 C {lab_pin.sym} -20 160 0 0 {name=l14 lab=B}
 C {lab_pin.sym} 20 190 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 160 0 0 {name=l16 lab=VSS}
+T {stack node load} 300 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 320 160 0 0 {name=C1 model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 320 130 0 0 {name=lc1a lab=mid}
+C {lab_pin.sym} 320 190 0 0 {name=lc1b lab=VSS}

@@ -116,18 +116,18 @@ C {lab_pin.sym} 790 170 0 0 {name=l69 lab=HOLD}
 C {lab_pin.sym} 790 230 0 0 {name=l70 lab=HOLDB}
 C {lab_pin.sym} 810 170 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 810 230 0 0 {name=l72 lab=VSS}
-T {Cs, one 50 fF unit (5.72 um square); bottom plate outside} 0 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CSP model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
+T {Cs, one 100 fF unit: 8.11 um square gives 98.7 fF of area and 1.3 fF of edge in cap_cmim; bottom plate outside} 0 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CSP model=cap_cmim w=8.11e-6 l=8.11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l73 lab=IPP}
 C {lab_pin.sym} 0 530 0 0 {name=l74 lab=OPP}
-C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CSN model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CSN model=cap_cmim w=8.11e-6 l=8.11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 470 0 0 {name=l75 lab=IPN}
 C {lab_pin.sym} 100 530 0 0 {name=l76 lab=OPN}
-T {Ci, 40 units of Cs, so Cs/Ci = 1/40 exactly} 300 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CIP model=cap_cmim w=5.72e-6 l=5.72e-6 m=40 spiceprefix=X}
+T {Ci, 40 units of Cs (4.0 pF), so Cs/Ci = 1/40 exactly; m= on the kit cell multiplies the capacitor} 300 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CIP model=cap_cmim w=8.11e-6 l=8.11e-6 m=40 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=l77 lab=VIP}
 C {lab_pin.sym} 300 530 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CIN model=cap_cmim w=5.72e-6 l=5.72e-6 m=40 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CIN model=cap_cmim w=8.11e-6 l=8.11e-6 m=40 spiceprefix=X}
 C {lab_pin.sym} 400 470 0 0 {name=l79 lab=VIN}
 C {lab_pin.sym} 400 530 0 0 {name=l80 lab=VSS}
 T {wire loads: outer plate with four switches, array runs} 600 460 0 0 0.3 0.3 {}
@@ -149,32 +149,24 @@ C {lab_pin.sym} 1000 530 0 0 {name=l90 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 470 0 0 {name=l91 lab=VIN}
 C {lab_pin.sym} 1100 530 0 0 {name=l92 lab=VSS}
-T {plates parked on VCM while held, so that no node floats} 1000 -100 0 0 0.3 0.3 {}
-C {tg.sym} 1000 0 0 0 {name=x13}
-C {lab_pin.sym} 960 0 0 0 {name=l501 lab=OPP}
-C {lab_pin.sym} 1040 0 0 0 {name=l502 lab=VCM}
-C {lab_pin.sym} 990 -30 0 0 {name=l503 lab=HOLD}
-C {lab_pin.sym} 990 30 0 0 {name=l504 lab=HOLDB}
-C {lab_pin.sym} 1010 -30 0 0 {name=l505 lab=VDD}
-C {lab_pin.sym} 1010 30 0 0 {name=l506 lab=VSS}
-C {tg.sym} 1200 0 0 0 {name=x14}
-C {lab_pin.sym} 1160 0 0 0 {name=l507 lab=IPP}
-C {lab_pin.sym} 1240 0 0 0 {name=l508 lab=VCM}
-C {lab_pin.sym} 1190 -30 0 0 {name=l509 lab=HOLD}
-C {lab_pin.sym} 1190 30 0 0 {name=l510 lab=HOLDB}
-C {lab_pin.sym} 1210 -30 0 0 {name=l511 lab=VDD}
-C {lab_pin.sym} 1210 30 0 0 {name=l512 lab=VSS}
-C {tg.sym} 1000 200 0 0 {name=x15}
-C {lab_pin.sym} 960 200 0 0 {name=l513 lab=OPN}
-C {lab_pin.sym} 1040 200 0 0 {name=l514 lab=VCM}
-C {lab_pin.sym} 990 170 0 0 {name=l515 lab=HOLD}
-C {lab_pin.sym} 990 230 0 0 {name=l516 lab=HOLDB}
-C {lab_pin.sym} 1010 170 0 0 {name=l517 lab=VDD}
-C {lab_pin.sym} 1010 230 0 0 {name=l518 lab=VSS}
-C {tg.sym} 1200 200 0 0 {name=x16}
-C {lab_pin.sym} 1160 200 0 0 {name=l519 lab=IPN}
-C {lab_pin.sym} 1240 200 0 0 {name=l520 lab=VCM}
-C {lab_pin.sym} 1190 170 0 0 {name=l521 lab=HOLD}
-C {lab_pin.sym} 1190 230 0 0 {name=l522 lab=HOLDB}
-C {lab_pin.sym} 1210 170 0 0 {name=l523 lab=VDD}
-C {lab_pin.sym} 1210 230 0 0 {name=l524 lab=VSS}
+T {plates parked on VCM while held; a lone PMOS pulls from either rail within 1 us at ss_cold, an NMOS stalls above VCM} 1000 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=lp13a lab=OPP}
+C {lab_pin.sym} 980 0 0 0 {name=lp13b lab=HOLDB}
+C {lab_pin.sym} 1020 30 0 0 {name=lp13c lab=VCM}
+C {lab_pin.sym} 1020 0 0 0 {name=lp13d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=lp14a lab=IPP}
+C {lab_pin.sym} 1180 0 0 0 {name=lp14b lab=HOLDB}
+C {lab_pin.sym} 1220 30 0 0 {name=lp14c lab=VCM}
+C {lab_pin.sym} 1220 0 0 0 {name=lp14d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MP15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=lp15a lab=OPN}
+C {lab_pin.sym} 980 200 0 0 {name=lp15b lab=HOLDB}
+C {lab_pin.sym} 1020 230 0 0 {name=lp15c lab=VCM}
+C {lab_pin.sym} 1020 200 0 0 {name=lp15d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MP16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=lp16a lab=IPN}
+C {lab_pin.sym} 1180 200 0 0 {name=lp16b lab=HOLDB}
+C {lab_pin.sym} 1220 230 0 0 {name=lp16c lab=VCM}
+C {lab_pin.sym} 1220 200 0 0 {name=lp16d lab=VDD}

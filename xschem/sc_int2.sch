@@ -110,18 +110,18 @@ C {lab_pin.sym} 990 170 0 0 {name=l69 lab=HOLD}
 C {lab_pin.sym} 990 230 0 0 {name=l70 lab=HOLDB}
 C {lab_pin.sym} 1010 170 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 1010 230 0 0 {name=l72 lab=VSS}
-T {Cs2 = 12.5 fF (2.83 um square), top plate on the switched ota side} 0 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CS2P model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
+T {Cs2 = 25 fF unit: 4.03 um square gives 24.4 fF of area and 0.6 fF of edge; top plate on the switched ota side} 0 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CS2P model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l73 lab=SBP}
 C {lab_pin.sym} 0 530 0 0 {name=l74 lab=SAP}
-C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CS2N model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CS2N model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 470 0 0 {name=l75 lab=SBN}
 C {lab_pin.sym} 100 530 0 0 {name=l76 lab=SAN}
-T {Cf = 25 fF (4.03 um square), g = Cs2/Cf = 0.5} 300 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CFP model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+T {Cf, two Cs2 units (50 fF), so Cs2/Cf = 1/2 exactly} 300 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CFP model=cap_cmim w=4.03e-6 l=4.03e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=l77 lab=AIP}
 C {lab_pin.sym} 300 530 0 0 {name=l78 lab=V2N}
-C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CFN model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CFN model=cap_cmim w=4.03e-6 l=4.03e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 400 470 0 0 {name=l79 lab=AIN}
 C {lab_pin.sym} 400 530 0 0 {name=l80 lab=V2P}
 T {wire loads} 600 460 0 0 0.3 0.3 {}
@@ -143,32 +143,24 @@ C {lab_pin.sym} 1000 530 0 0 {name=l90 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1100 470 0 0 {name=l91 lab=V2N}
 C {lab_pin.sym} 1100 530 0 0 {name=l92 lab=VSS}
-T {Cs2 plates parked on VCM while held, so that no node floats} 1200 -100 0 0 0.3 0.3 {}
-C {tg.sym} 1200 0 0 0 {name=x13}
-C {lab_pin.sym} 1160 0 0 0 {name=l501 lab=SAP}
-C {lab_pin.sym} 1240 0 0 0 {name=l502 lab=VCM}
-C {lab_pin.sym} 1190 -30 0 0 {name=l503 lab=HOLD}
-C {lab_pin.sym} 1190 30 0 0 {name=l504 lab=HOLDB}
-C {lab_pin.sym} 1210 -30 0 0 {name=l505 lab=VDD}
-C {lab_pin.sym} 1210 30 0 0 {name=l506 lab=VSS}
-C {tg.sym} 1400 0 0 0 {name=x14}
-C {lab_pin.sym} 1360 0 0 0 {name=l507 lab=SBP}
-C {lab_pin.sym} 1440 0 0 0 {name=l508 lab=VCM}
-C {lab_pin.sym} 1390 -30 0 0 {name=l509 lab=HOLD}
-C {lab_pin.sym} 1390 30 0 0 {name=l510 lab=HOLDB}
-C {lab_pin.sym} 1410 -30 0 0 {name=l511 lab=VDD}
-C {lab_pin.sym} 1410 30 0 0 {name=l512 lab=VSS}
-C {tg.sym} 1200 200 0 0 {name=x15}
-C {lab_pin.sym} 1160 200 0 0 {name=l513 lab=SAN}
-C {lab_pin.sym} 1240 200 0 0 {name=l514 lab=VCM}
-C {lab_pin.sym} 1190 170 0 0 {name=l515 lab=HOLD}
-C {lab_pin.sym} 1190 230 0 0 {name=l516 lab=HOLDB}
-C {lab_pin.sym} 1210 170 0 0 {name=l517 lab=VDD}
-C {lab_pin.sym} 1210 230 0 0 {name=l518 lab=VSS}
-C {tg.sym} 1400 200 0 0 {name=x16}
-C {lab_pin.sym} 1360 200 0 0 {name=l519 lab=SBN}
-C {lab_pin.sym} 1440 200 0 0 {name=l520 lab=VCM}
-C {lab_pin.sym} 1390 170 0 0 {name=l521 lab=HOLD}
-C {lab_pin.sym} 1390 230 0 0 {name=l522 lab=HOLDB}
-C {lab_pin.sym} 1410 170 0 0 {name=l523 lab=VDD}
-C {lab_pin.sym} 1410 230 0 0 {name=l524 lab=VSS}
+T {Cs2 plates parked on VCM while held by lone PMOS devices, which pull from either rail at ss_cold} 1200 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=lp13a lab=SAP}
+C {lab_pin.sym} 1180 0 0 0 {name=lp13b lab=HOLDB}
+C {lab_pin.sym} 1220 30 0 0 {name=lp13c lab=VCM}
+C {lab_pin.sym} 1220 0 0 0 {name=lp13d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=lp14a lab=SBP}
+C {lab_pin.sym} 1380 0 0 0 {name=lp14b lab=HOLDB}
+C {lab_pin.sym} 1420 30 0 0 {name=lp14c lab=VCM}
+C {lab_pin.sym} 1420 0 0 0 {name=lp14d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MP15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=lp15a lab=SAN}
+C {lab_pin.sym} 1180 200 0 0 {name=lp15b lab=HOLDB}
+C {lab_pin.sym} 1220 230 0 0 {name=lp15c lab=VCM}
+C {lab_pin.sym} 1220 200 0 0 {name=lp15d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MP16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 0 {name=lp16a lab=SBN}
+C {lab_pin.sym} 1380 200 0 0 {name=lp16b lab=HOLDB}
+C {lab_pin.sym} 1420 230 0 0 {name=lp16c lab=VCM}
+C {lab_pin.sym} 1420 200 0 0 {name=lp16d lab=VDD}

@@ -37,13 +37,13 @@ C {lab_pin.sym} 560 -400 0 0 {name=l14 lab=Q}
 C {lab_pin.sym} 640 -400 0 0 {name=l15 lab=QB}
 C {lab_pin.sym} 600 -430 0 0 {name=l16 lab=VDD}
 C {lab_pin.sym} 600 -370 0 0 {name=l17 lab=VSS}
-T {transmission gates, minimum width} -40 -300 0 0 0.3 0.3 {}
+T {transmission gates, minimum width, NMOS at L = 0.13 um for low leakage} -40 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l18 lab=QB}
 C {lab_pin.sym} -20 -200 0 0 {name=l19 lab=C}
 C {lab_pin.sym} 20 -170 0 0 {name=l20 lab=m}
 C {lab_pin.sym} 20 -200 0 0 {name=l21 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l22 lab=m}
 C {lab_pin.sym} -20 0 0 0 {name=l23 lab=CB}
 C {lab_pin.sym} 20 30 0 0 {name=l24 lab=QB}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 220 -230 0 0 {name=l26 lab=mf}
 C {lab_pin.sym} 180 -200 0 0 {name=l27 lab=CB}
 C {lab_pin.sym} 220 -170 0 0 {name=l28 lab=m}
 C {lab_pin.sym} 220 -200 0 0 {name=l29 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M4 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l30 lab=m}
 C {lab_pin.sym} 180 0 0 0 {name=l31 lab=C}
 C {lab_pin.sym} 220 30 0 0 {name=l32 lab=mf}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 420 -230 0 0 {name=l34 lab=mb}
 C {lab_pin.sym} 380 -200 0 0 {name=l35 lab=CB}
 C {lab_pin.sym} 420 -170 0 0 {name=l36 lab=s}
 C {lab_pin.sym} 420 -200 0 0 {name=l37 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M6 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l38 lab=s}
 C {lab_pin.sym} 380 0 0 0 {name=l39 lab=C}
 C {lab_pin.sym} 420 30 0 0 {name=l40 lab=mb}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 620 -230 0 0 {name=l42 lab=QB}
 C {lab_pin.sym} 580 -200 0 0 {name=l43 lab=C}
 C {lab_pin.sym} 620 -170 0 0 {name=l44 lab=s}
 C {lab_pin.sym} 620 -200 0 0 {name=l45 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M8 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l46 lab=s}
 C {lab_pin.sym} 580 0 0 0 {name=l47 lab=CB}
 C {lab_pin.sym} 620 30 0 0 {name=l48 lab=QB}

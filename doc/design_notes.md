@@ -29,6 +29,30 @@ outputs, stacked PD switches in bias and ota).
 - Power-down current of bias and amplifier was 7.6 nA at ff_hot at first. Stacking the switches
   in the CMFB branch and in the IBIAS path brought it to 4.8 nA.
 
+## Weak-inversion NMOS pair
+
+The NMOS gates now sit on their own common mode, VREFN (0.35 V), through a 600 fF level-shift
+capacitor from each amplifier input. A 12.5 fF restore capacitor is charged between VCM and VREFN
+in phase 2 and placed across the level-shift capacitor in phase 1, and HOLD ties the NMOS gates
+to VREFN. The failures on the way:
+
+- A 20/3 um NMOS pair behind 200 fF gave 23 dB of gain at tt and 15 dB at ff_hot. Its output
+  conductance was ten times the PMOS pair's, and its Cgd drove the floating gate in antiphase at
+  0.31 of the input. An 8/8 um pair behind 600 fF fixed it.
+- With only the 1e12 H tie of the amp bench, gate leakage against the level-shift capacitor set
+  the NMOS gate below a few kHz, and the gain at 10 Hz read 5 dB under the mid-band figure. In the
+  circuit the switched restore holds the gate like 80 MOhm (12.5 fF at 1 MHz), so the amp bench
+  puts that resistor across the tie.
+- An NMOS restore switch on the 0.6 V side was 18 MOhm at ss_cold, a 230 ns time constant against
+  a 470 ns phase. PMOS switches serve the VCM side and NMOS switches the VREFN side.
+- In power-down both phases are low, so the restore capacitors floated and the whole macro had
+  no operating point (gmin and source stepping failed, and the release bench stopped at its
+  transient start). HOLD now charges them as in phase 2 (two switches a side), and the
+  operating point converges.
+- The mid-band gain (100 kHz) is 34.7 dB at ff_hot, where the level shift passes only part of
+  the input to the NMOS gate. The DC gain row holds (37.6 dB); a larger level-shift capacitor
+  would raise it at the cost of area.
+
 ## Amplifier input common mode
 
 The plan made a separate amplifier input common mode VCMI from a replica in bias. With the
@@ -43,6 +67,27 @@ VBN alone, and the amplifier needs no PMOS bias.
 The plan gated the DAC switches with P2E. The sharing switch on the inner plate opens on P2E, and
 the outer-plate DAC switches must open after it, so dac_ctrl gates them with P2 instead; its
 select outputs fall 0.65 to 1.0 ns after P2 (dac_ctrl block bench, all corners).
+
+## Logic rework
+
+The logic was cut from 208 to 145 MOS devices: wake_ctrl from 96 to 78, phase_gen from 64 to 32
+(the slow delay ramps replaced by inverters with 3.5 um PMOS), the comparator's latch and
+outputs from 28 to 17, and the pin buffers from 8 to 6. Every NAND and NOR stack node carries
+0.3 fF. The failures on the way:
+
+- A dynamic toggle flop in the wake counter lost its precharged node at ff_hot, where a later
+  stage holds its clock high for up to 2 us and off-PMOS leakage raised the node by 0.2 V in
+  250 ns. RUN then rose after 2 cycles. The counter keeps the static tffr flop.
+- The SR latch placed straight on the StrongARM outputs with no preset came up at its
+  metastable point in power-down, with 17.5 uA of crowbar current at ff_hot. One NMOS now pulls
+  its qb node low while HOLD is high.
+- Delay inverters with 1.5 um NMOS drew 23 nA at ff_hot in phase_gen, because a longer off NMOS
+  leaks more in this kit. The NMOS is now 0.13 um and the delay comes from a 3.5 um PMOS.
+- With 2.5 um PMOS the P2 to P1 gap was 4.76 ns at ff_hot. 3.5 um gives 6.41 ns, and ss_cold
+  stays at 10.3 ns (logic bench).
+- With 0.13 um NMOS in every gate cell the whole macro lost its operating point, although the
+  logic bench converged. nor2 keeps 0.3 um NMOS, which restores it. The cause was not isolated
+  to one device.
 
 ## Comparator
 
