@@ -88,6 +88,16 @@ outputs from 28 to 17, and the pin buffers from 8 to 6. Every NAND and NOR stack
 - With 0.13 um NMOS in every gate cell the whole macro lost its operating point, although the
   logic bench converged. nor2 keeps 0.3 um NMOS, which restores it. The cause was not isolated
   to one device.
+- The first reworked wake_ctrl released the loop 7.2 cycles after PD fell when PD fell while
+  CLK was high (release bench, tt), because the gated clock rose as PD fell and the counter took
+  that as its first edge. The clock gate is now an OR of CLK, PD and RUN, so releasing PD can
+  only make it fall, and RUN rises on the ninth rising CLK edge after PD falls. The hold is 8.3
+  or 8.7 cycles for PD falling with CLK low or high (logic bench, every corner), and the first
+  reference connection comes 9.2 cycles after PD falls (release bench, every corner).
+- The ff_hot logic run stopped with 'timestep too small' at the fifth count, with a NOR3 stack
+  node 10 mV above VDD and a NAND3 stack node floating at 0.3 to 0.4 V. Moving q0 from the top to
+  the bottom of the HOLD decoder's stack cured it, and so did 1 fF on the NOR3 stack nodes.
+  The first was kept.
 
 ## Comparator
 
@@ -100,6 +110,24 @@ outputs from 28 to 17, and the pin buffers from 8 to 6. Every NAND and NOR stack
 - An input pair of 1 um2 loaded each input with 12.4 fF once decided. It was cut to 1.6/0.5 um
   (about 10 fF), which leaves an offset sigma of about 6.5 mV. That offset is divided by the
   second integrator's gain in the loop.
+
+## Park switches
+
+A single NMOS that parks a plate on VCM while HOLD is high stalls at ss_cold, where its
+gate-source voltage is only 0.48 V: a 100 fF node started at VDD was still at 0.83 V after
+10 us. The plates of Cs and Cs2 are parked by single PMOS devices with the gate on HOLDB, which
+reach VCM from either rail within 0.7 us at ss_cold. The Ci short and every signal-path switch
+stay transmission gates, and sc_int1 and sc_int2 hold 28 devices each.
+
+## Charge ratio at ss_cold
+
+At ss_cold the charge bench reads an input to reference weight error of 0.202 % against its
+0.2 % row (0.002 % at tt, 0.012 % at ff_hot). After the first of the four sharings the error is
+0.07 %, and the responses then add up to within 0.1 uV. From the second sharing on, a term of
+about 0.1 mV a sharing appears in the two runs at 0.5 FS only. In the -0.5 FS run with D held
+high, Vi reaches 69 mV and V2 reaches -67 mV after four sharings, beyond the loop's normal swing
+of about 45 mV, where the amplifier's gain at ss_cold is lower. The switches settle within
+1 uV. The row is left open rather than measured over fewer sharings.
 
 ## Minimum-width switches under mismatch
 
@@ -135,11 +163,33 @@ cause. Two attempts were made:
    0.5 pF input then weighs less against Cf. This changes the capacitor set of the plan, so it
    is left for a reviewed change, and the offset row stays open.
 
+With the revised capacitor set (Cs = 100 fF, Ci = 4 pF, Cs2 = 25 fF, Cf = 50 fF) and the
+level-shifted amplifier, the offset bench gave a mean of 0.074 mV and a sigma of 1.19 mV over
+30 seeds at tt, so |mean| + 3 sigma is 3.65 mV (`signoff sim ... offset --corner tt`, before the
+restore capacitors were given their hold switches). The 4 mV row is met, and the plan's 3 mV and
+the 2 mV stretch are not. Split runs, made by hand with mm_ok = 0 on every device outside the
+named block (5 to 7 seeds each, so the figures are rough):
+
+| Mismatch only in | Seeds | mean | sigma |
+|---|---|---|---|
+| sc_int1 | 1 to 5 | 0.145 mV | 0.14 mV |
+| sc_int2 | 1 to 5 | 0.111 mV | 0.97 mV |
+| the amplifier | 1 to 7 | -0.375 mV | 0.80 mV |
+
+The sc_int2 switches remain the largest share. A seed costs 44 to 57 CPU-seconds after the hold
+was cut to one cycle and the maximum step raised from 5 to 50 ns. A 200 ns step or
+vntol = 1e-5 did not help, because the edges of phase_gen and dac_ctrl set the step.
+
 In the sign-off run of commit 6b3d7f6 (30 seeds at tt) the offset came to a sigma of 1.48 mV
 with a mean of -0.05 mV over the 29 seeds that ran, a 3-sigma range of -4.49 to +4.39 mV; seed 13
 stopped at its operating point with 'timestep too small'.
 
 ## Operating point in power-down
+
+The level-shifted amplifier brought the failure back. Its two restore capacitors are switched by
+P1 and P2 only, so in power-down, with both phases low, their plates had no DC path and the whole
+macro found no operating point (release bench, tt). HOLD now charges them between VCM and VREFN,
+as in phase 2, and the operating point converges without the transient fallback.
 
 The first whole netlist had no operating point: gmin and source stepping both failed, and ngspice
 fell back to a transient start. In power-down every switch of the integrators is open, so the
@@ -199,6 +249,68 @@ commit 6b3d7f6, eight runs sharing eight cores), six times the plan's 4, and the
 takes over an hour on 8 cores against the aim of 30 minutes. Even so, the run at ss_cold with
 x = 0.5 stopped at 294.5 us, the wake run at ss_cold at 143.5 us and the charge deck at ss_cold at
 its operating point; those points stay open until the cause is found.
+
+## Power-down current
+
+The pd bench splits the power-down current at ff_hot by pin: 23.5 nA from VDD, 15.9 nA from
+VCM and 1.1 nA into IBIAS, 40.4 nA in all against the 100 nA row and the plan's 60 nA
+(`signoff sim ... pd --corner ff_hot` on the circuit of this change). The VDD share is
+off-device leakage of the logic (about 20 nA in the logic bench, 9.7 nA of it in wake_ctrl)
+and of the amplifier and bias (about 3.6 nA). The VCM share flows through the park switches into
+the junctions of the nodes that they hold. The first circuit drew 88.9 nA, 70.5 nA of it from
+VDD.
+
+## Simulation cost after the rework
+
+The rework cut rico_dsm from about 330 to 252 MOS devices and removed the slow delay ramps and
+the unloaded stack nodes. A 512-cycle run now takes 794 to 841 CPU-seconds at tt and ff_hot,
+with 319 to 330 timepoints a cycle (about 25 % of them rejected) and 3.0 Newton iterations a
+timepoint (sign-off run of commit d9f93d3 in a clean clone), against 1320 to 1440 seconds and
+4.5 iterations before. That is still more than twice the plan's 360 seconds. Three attempts
+are recorded:
+
+1. Fewer devices and edges (logic from 208 to 147 devices, complements made once and routed):
+   from about 1320 to 800 CPU-seconds.
+2. reltol = 1e-3 on the same run at tt and x = 0.5: it stopped at 14.5 us with 'timestep too
+   small' at VREFP, as the first circuit did, so the tolerance stays at 1e-4 and no comparison
+   of decisions could be made.
+3. The offset deck with a 50 ns or 200 ns maximum step and vntol = 1e-5: no gain beyond the
+   first, because the logic's edges set the step.
+
+The remaining cost follows the device count (the wake counter alone holds 54 devices that idle
+during conversion) and the rejected timepoints after each clock edge. Both stay listed.
+
+## Operating point at ss_cold
+
+In the sign-off run of commit d9f93d3 the whole macro found no operating point at ss_cold:
+dynamic gmin, true gmin and source stepping all failed. At x = 0 and +0.5 the transient
+fallback then ran to the end, but the modulator bench rejects such a start because it can
+leave latches undecided; at x = -0.5 the transient start failed too. The release bench, with
+the same macro, converges at ss_cold. The cause was not isolated in this change.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings of the ranges with `make crossings`
+(benches/crossing_corners.toml), on the circuit of commit d9f93d3. ss_cold (ss, 1.08 V, -40 C)
+is a locked corner and is judged in the sign-off run.
+
+| Block | Crossing | Figure | Result |
+|---|---|---|---|
+| ota and bias (amp) | ff, 1.08 V, 85 C | gain 37.7 dB, PM 111/72 deg, gm/Id 21.7/24.9 | met |
+| ota and bias (amp) | ff, 1.32 V, -40 C | gain 41.9 dB, PM 109/69 deg, gm/Id 33.4/38.5 | met |
+| ota and bias (amp) | ss, 1.08 V, -40 C, fast passives | gain 42.4 dB, PM 108/77 deg, tails 99/83 mV | met |
+| ota and bias (amp) | ff, 1.32 V, 85 C, slow passives | gain 37.6 dB, PM 107/76 deg, gm/Id 21.7/24.9 | met |
+| sc_int1 and sc_int2 (charge) | all four | ratio error 0.001 to 0.062 %, Vi step 11.3 mV, V2 step -10.3 to -10.9 mV | met |
+| logic (logic) | ff, 1.08 V, 85 C | gaps 9.7/8.3 ns, leads 9.3/9.5 ns, hold 8.3 to 8.7 cycles | met |
+| logic (logic) | ff, 1.32 V, 85 C, slow passives | gaps 7.5/6.4 ns, leads 6.8/6.9 ns | met |
+| logic (logic) | ff, 1.32 V, -40 C | stopped with 'timestep too small' at node clk at 13.0 us | listed |
+| logic (logic) | ss, 1.08 V, -40 C, fast passives | no operating point | listed |
+| whole macro (release) | all four | first reference 9.21 cycles after PD falls | met |
+
+## Wake-up at -0.5 FS
+
+The wake bench was run once at tt with x = -0.5 (a copy of the deck, outside CI, on commit
+d9f93d3): wake-up in 9.2 us and a density step of 0.78 %FS, both within their rows.
 
 ## Wake-up
 
