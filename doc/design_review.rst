@@ -87,7 +87,7 @@ the specification only; each of its cases was then checked against the circuit a
        run can pass a bench time-out.
      - moderate
      - CPU time of one 512-cycle run measured on the first whole netlist, TMAX set in every
-       long deck, wake run kept to the hold plus 1280 cycles with its own minutes.
+       long deck, wake run kept to the hold plus 768 cycles with its own minutes.
      - modulator bench prints cpu_s; CI prints the time of each part.
      - yes
    * - R1
@@ -147,14 +147,15 @@ its failing runs. Their figures are in the design notes.
        phase_gen are replaced, and Gear and the kit's models stay as they are.
      - modulator at ss_cold and x = +0.5, wake and charge at ss_cold, each run to its
        end; the modulator bench prints iterations_per_point and rejected_pct.
-     - yes
+     - yes; the wake and charge runs reach their end at ss_cold, and the modulator runs
+       there fail at the operating point (listed)
    * - 11
      - One 512-cycle run cost 22 CPU-minutes with 325 MOS devices, so the sign-off run
        could not finish within CI's limit on a 2-core machine.
      - serious
      - 200 MOS devices or fewer, complements made once and routed, fewer edges a cycle.
      - the modulator bench prints cpu_s and points_per_cycle; CI prints each part's time.
-     - yes
+     - yes; the budget is missed (252 devices, about 800 CPU-seconds a run, listed)
    * - 12
      - The offset missed its row with Cs2 = 12.5 fF (sigma 1.48 mV over 29 seeds).
      - serious

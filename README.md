@@ -8,10 +8,13 @@ scale is ±0.5 V differential at a 0.6 V common mode, set by the 0.85 V and 0.35
 The macro runs from 1.08 to 1.32 V over -40 to 85 C, sleeps in power-down and wakes up after a
 fixed hold.
 
-The loop has one amplifier. A passive switched-capacitor integrator, in which a 50 fF Cs shares
-its charge into a 2 pF Ci (Cs/Ci = 1/40), is the first integrator. A switched-capacitor
-integrator around one inverter-based fully differential amplifier, with stacked PMOS-over-NMOS
-input pairs in weak inversion and its own common-mode feedback, is the second. The leak of the
+The loop has one amplifier. A passive switched-capacitor integrator, in which a 100 fF Cs shares
+its charge into a 4 pF Ci (Cs/Ci = 1/40), is the first integrator. A switched-capacitor
+integrator (Cs2 = 25 fF, Cf = 50 fF) around one inverter-based fully differential amplifier,
+with stacked PMOS-over-NMOS input pairs in weak inversion and its own common-mode feedback, is
+the second. The PMOS gates sit on the amplifier inputs at VCM. The NMOS gates sit at VREFN behind
+600 fF level-shift capacitors, whose charge a 12.5 fF switched capacitor restores from VCM and
+VREFN every cycle. The leak of the
 passive integrator damps the loop, so one feedback path to the first integrator is enough.
 
 ```
@@ -47,36 +50,33 @@ on a rising CLK edge, and the first decision follows half a cycle later.
 
 ## Results
 
-The figures below come from the sign-off run (`signoff run signoff/modulator.toml`, 8 cores)
-of commit 6b3d7f6 in a clean clone on 2026-12-23, on the schematic netlists. Its modulator bench
-still computed the density error at x = 0 with an integer division and rejected an operating
-point found by source stepping. After both were fixed (commit f331abc), `signoff sim` of the
-modulator bench gave 0 %FS at tt and x = 0 and 0.195 %FS at ff_hot and x = -0.5; the other x = 0
-errors below were taken from the densities that the sign-off run printed (0.50000 at every
-corner that finished). The wake-up rows come from `signoff sim signoff/modulator.toml wake` on
-commit 6b3d7f6.
+The figures below come from `signoff run signoff/modulator.toml -j 8` of commit d9f93d3 in a
+clean clone on 2026-12-23 (CI's script, 2227 s on 8 cores), on the schematic netlists. The
+later commits change only signoff/pending and the documents.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.000, 0.000, 0.000 %FS | tt |
-| Bit density error, other corners | 1 %FS | 0.195, 0.000, not measured (ngspice stopped at 294.5 us) %FS | ss_cold |
-| | | 0.195, 0.000, 0.000 %FS | ff_hot |
-| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.31, 1.33, 1.31 uW | tt |
-| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.49 to +4.39 mV over 29 seeds, sigma 1.48 mV (missed, and seed 13 stopped at its operating point) | tt |
-| Amplifier DC gain | 36 dB | 44.9, 46.4, 41.9 dB | tt, ss_cold, ff_hot |
-| Phase margin, differential loop | 60 deg | 119, 114, 130 deg | tt, ss_cold, ff_hot |
-| Phase margin, CMFB loop | 60 deg | 69, 78, 65 deg | tt, ss_cold, ff_hot |
-| Tail voltages, NMOS and PMOS | 60 mV (review) | 246/298, 210/81, 281/521 mV | tt, ss_cold, ff_hot |
-| Power-down current | 100 nA | 88.9 nA | ff_hot |
-| Wake-up time | 20 us | 8.2, not measured (ngspice stopped at 143.5 us), 8.2 us | tt, ss_cold, ff_hot |
-| Density step after wake-up | 1 %FS | 0.098, not measured, 0.39 %FS | tt, ss_cold, ff_hot |
-| Input to reference charge weight, error | 0.2 % | 0.008, not measured, 0.012 % | tt, ss_cold, ff_hot |
-| SNDR, model | 48 dB | not built | |
-| Model against transistors | 0.5 %FS | not built | |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.195, 0.391, 0.000 | not measured (no operating point) | 0.195, 0.391, 0.195 |
+| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.16, 1.16, 1.16 uW | | |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -3.13 to +3.24 mV | | |
+| Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 37.6 dB |
+| Phase margin, differential loop | 60 deg | 107 deg | 104 deg | 111 deg |
+| Phase margin, CMFB loop | 60 deg | 74 deg | 82 deg | 71 deg |
+| gm/Id of the NMOS and PMOS input pairs | 20 per volt | 26.0, 30.0 | 33.4, 39.0 | 21.7, 24.9 |
+| Power-down current | 100 nA | | | 40.4 nA |
+| Wake-up time | 20 us | 9.2 us | 9.2 us | 9.2 us |
+| Density step after wake-up | 1 %FS | 0.59 %FS | 0.59 %FS | 0.98 %FS |
+| Input to reference charge weight, error | 0.2 % | 0.002 % | 0.202 % (missed) | 0.016 % |
+| Cycles from PD falling to the first reference connection | 8 to 10 | 9.21 | 9.21 | 9.21 |
+| Non-overlap of P1 and P2, both ways | 5 to 30 ns | 8.6, 7.4 ns | 10.3, 9.0 ns | 7.6, 6.4 ns |
+| SNDR, model | 48 dB | not built | | |
+| Model against transistors | 0.5 %FS | not built | | |
 
-The open items, with their reasons, are listed in `signoff/pending`; CI prints that list. One
-512-cycle run of the whole modulator takes 23 to 24 CPU-minutes (cpu_s of the run above), six
-times the 4 minutes planned, and the whole CI run takes over an hour on 8 cores.
+The offset stretch of 2 mV is missed. The planted fault that releases the loop as PD falls is
+caught by the release row. A 512-cycle run takes 794 to 841 CPU-seconds at tt and ff_hot, more
+than twice the 360 of the plan, and the whole run took 37 minutes on 8 cores. At ss_cold the
+whole macro finds no operating point by gmin or source stepping, so the modulator bench rejects
+those runs. The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -92,6 +92,7 @@ is signed off; SIGNOFF OPEN means that every miss is on the list in `signoff/pen
 | `make corners` | the same modulator run at every corner |
 | `make mc` | the offset bench over 30 fixed seeds |
 | `make wake` | the wake-up bench at every corner |
+| `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges, outside CI |
 | `make signoff` | `signoff run` on the whole configuration, as CI does |
 
 `make netlist` writes the netlists of the xschem leaf cells into `build/netlist`. The top level,
