@@ -122,7 +122,7 @@ stay transmission gates, and sc_int1 and sc_int2 hold 28 devices each.
 ## Charge ratio at ss_cold
 
 At ss_cold the charge bench reads an input to reference weight error of 0.202 % against its
-0.2 % row (0.002 % at tt, 0.012 % at ff_hot). After the first of the four sharings the error is
+0.2 % row (0.002 % at tt, 0.016 % at ff_hot). After the first of the four sharings the error is
 0.07 %, and the responses then add up to within 0.1 uV. From the second sharing on, a term of
 about 0.1 mV a sharing appears in the two runs at 0.5 FS only. In the -0.5 FS run with D held
 high, Vi reaches 69 mV and V2 reaches -67 mV after four sharings, beyond the loop's normal swing
