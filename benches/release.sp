@@ -9,7 +9,7 @@
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/dac_ctrl.spice
 
-* supplies, references and a +0.5 FS input through the source impedance
+* supplies, references and a +0.25 FS input through the source impedance
 vdd vdd 0 {vdd}
 vrefp vrefp_s 0 {vrefp}
 vrefn vrefn_s 0 {vrefn}
