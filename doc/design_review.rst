@@ -41,8 +41,8 @@ the specification only; each of its cases was then checked against the circuit a
      - wake_ctrl holds the loop for 8 cycles after PD falls, with Ci and Cf reset and no
        reference connected, and releases it on a rising clock edge.
      - wake bench at every corner; latch started at each value at tt (design notes);
-       planted fault that releases the loop at PD falling.
-     - bench yes, fault no
+       planted fault that releases the loop one cycle after PD falls (release bench).
+     - yes
    * - 4
      - In power-down only VBN and VBP were clamped, so the CMFB output kept the PMOS tail
        on and about 0.5 uA flowed at ff_hot.
@@ -147,15 +147,15 @@ its failing runs. Their figures are in the design notes.
        phase_gen are replaced, and Gear and the kit's models stay as they are.
      - modulator at ss_cold and x = +0.5, wake and charge at ss_cold, each run to its
        end; the modulator bench prints iterations_per_point and rejected_pct.
-     - yes; the wake and charge runs reach their end at ss_cold, and the modulator runs
-       there fail at the operating point (listed)
+     - yes; every bench runs to its end at ss_cold since the node shunt went to 1e13 Ohm
+       (design notes, Operating point at ss_cold)
    * - 11
      - One 512-cycle run cost 22 CPU-minutes with 325 MOS devices, so the sign-off run
        could not finish within CI's limit on a 2-core machine.
      - serious
      - 200 MOS devices or fewer, complements made once and routed, fewer edges a cycle.
      - the modulator bench prints cpu_s and points_per_cycle; CI prints each part's time.
-     - yes; the budget is missed (252 devices, about 800 CPU-seconds a run, listed)
+     - yes; the budget is missed (235 devices, about 750 CPU-seconds a run, listed)
    * - 12
      - The offset missed its row with Cs2 = 12.5 fF (sigma 1.48 mV over 29 seeds).
      - serious

@@ -28,20 +28,27 @@ C {iopin.sym} -400 -100 0 0 {name=pVSS lab=VSS}
 T {outer plates take the input in phase 1 and the reference in phase 2} 0 -460 0 0 0.3 0.3 {}
 T {inner plates sit on VCM in phase 1, open first on P1E, share into Ci in phase 2} 0 -440 0 0 0.3 0.3 {}
 T {input sampling} 0 -100 0 0 0.3 0.3 {}
-C {tg.sym} 0 0 0 0 {name=x1}
-C {lab_pin.sym} -40 0 0 0 {name=l1 lab=INP}
-C {lab_pin.sym} 40 0 0 0 {name=l2 lab=OPP}
-C {lab_pin.sym} -10 -30 0 0 {name=l3 lab=P1}
-C {lab_pin.sym} -10 30 0 0 {name=l4 lab=P1B}
-C {lab_pin.sym} 10 -30 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 10 30 0 0 {name=l6 lab=VSS}
-C {tg.sym} 0 200 0 0 {name=x7}
-C {lab_pin.sym} -40 200 0 0 {name=l7 lab=INN}
-C {lab_pin.sym} 40 200 0 0 {name=l8 lab=OPN}
-C {lab_pin.sym} -10 170 0 0 {name=l9 lab=P1}
-C {lab_pin.sym} -10 230 0 0 {name=l10 lab=P1B}
-C {lab_pin.sym} 10 170 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 10 230 0 0 {name=l12 lab=VSS}
+T {0.6 um: 0.3 um left 0.2 % of the input unsettled at ss_cold, where the input sits near the dead band of the gate} 0 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=ln1a lab=INP}
+C {lab_pin.sym} -20 0 0 0 {name=ln1b lab=P1}
+C {lab_pin.sym} 20 30 0 0 {name=ln1c lab=OPP}
+C {lab_pin.sym} 20 0 0 0 {name=ln1d lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 50 0 0 {name=lp1a lab=OPP}
+C {lab_pin.sym} -20 80 0 0 {name=lp1b lab=P1B}
+C {lab_pin.sym} 20 110 0 0 {name=lp1c lab=INP}
+C {lab_pin.sym} 20 80 0 0 {name=lp1d lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=ln7a lab=INN}
+C {lab_pin.sym} -20 200 0 0 {name=ln7b lab=P1}
+C {lab_pin.sym} 20 230 0 0 {name=ln7c lab=OPN}
+C {lab_pin.sym} 20 200 0 0 {name=ln7d lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MP7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 250 0 0 {name=lp7a lab=OPN}
+C {lab_pin.sym} -20 280 0 0 {name=lp7b lab=P1B}
+C {lab_pin.sym} 20 310 0 0 {name=lp7c lab=INN}
+C {lab_pin.sym} 20 280 0 0 {name=lp7d lab=VDD}
 T {inner plate to VCM, opens early} 200 -100 0 0 0.3 0.3 {}
 C {tg.sym} 200 0 0 0 {name=x2}
 C {lab_pin.sym} 160 0 0 0 {name=l13 lab=VCM}
@@ -58,34 +65,27 @@ C {lab_pin.sym} 190 230 0 0 {name=l22 lab=P1EB}
 C {lab_pin.sym} 210 170 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 210 230 0 0 {name=l24 lab=VSS}
 T {DAC: D high puts VREFP on the P side} 400 -100 0 0 0.3 0.3 {}
-C {tg.sym} 400 0 0 0 {name=x3}
-C {lab_pin.sym} 360 0 0 0 {name=l25 lab=VREFP}
-C {lab_pin.sym} 440 0 0 0 {name=l26 lab=OPP}
-C {lab_pin.sym} 390 -30 0 0 {name=l27 lab=SELP}
-C {lab_pin.sym} 390 30 0 0 {name=l28 lab=SELPB}
-C {lab_pin.sym} 410 -30 0 0 {name=l29 lab=VDD}
-C {lab_pin.sym} 410 30 0 0 {name=l30 lab=VSS}
-C {tg.sym} 400 100 0 0 {name=x4}
-C {lab_pin.sym} 360 100 0 0 {name=l31 lab=VREFN}
-C {lab_pin.sym} 440 100 0 0 {name=l32 lab=OPP}
-C {lab_pin.sym} 390 70 0 0 {name=l33 lab=SELN}
-C {lab_pin.sym} 390 130 0 0 {name=l34 lab=SELNB}
-C {lab_pin.sym} 410 70 0 0 {name=l35 lab=VDD}
-C {lab_pin.sym} 410 130 0 0 {name=l36 lab=VSS}
-C {tg.sym} 400 200 0 0 {name=x9}
-C {lab_pin.sym} 360 200 0 0 {name=l37 lab=VREFN}
-C {lab_pin.sym} 440 200 0 0 {name=l38 lab=OPN}
-C {lab_pin.sym} 390 170 0 0 {name=l39 lab=SELP}
-C {lab_pin.sym} 390 230 0 0 {name=l40 lab=SELPB}
-C {lab_pin.sym} 410 170 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 410 230 0 0 {name=l42 lab=VSS}
-C {tg.sym} 400 300 0 0 {name=x10}
-C {lab_pin.sym} 360 300 0 0 {name=l43 lab=VREFP}
-C {lab_pin.sym} 440 300 0 0 {name=l44 lab=OPN}
-C {lab_pin.sym} 390 270 0 0 {name=l45 lab=SELN}
-C {lab_pin.sym} 390 330 0 0 {name=l46 lab=SELNB}
-C {lab_pin.sym} 410 270 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 410 330 0 0 {name=l48 lab=VSS}
+T {one device each: VREFP is 0.85 V, VREFN 0.35 V, so a PMOS or an NMOS alone conducts at every corner} 400 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=lp3a lab=OPP}
+C {lab_pin.sym} 380 0 0 0 {name=lp3b lab=SELPB}
+C {lab_pin.sym} 420 30 0 0 {name=lp3c lab=VREFP}
+C {lab_pin.sym} 420 0 0 0 {name=lp3d lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=ln4a lab=OPP}
+C {lab_pin.sym} 380 100 0 0 {name=ln4b lab=SELN}
+C {lab_pin.sym} 420 130 0 0 {name=ln4c lab=VREFN}
+C {lab_pin.sym} 420 100 0 0 {name=ln4d lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=ln9a lab=OPN}
+C {lab_pin.sym} 380 200 0 0 {name=ln9b lab=SELP}
+C {lab_pin.sym} 420 230 0 0 {name=ln9c lab=VREFN}
+C {lab_pin.sym} 420 200 0 0 {name=ln9d lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MP10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=lp10a lab=OPN}
+C {lab_pin.sym} 380 300 0 0 {name=lp10b lab=SELNB}
+C {lab_pin.sym} 420 330 0 0 {name=lp10c lab=VREFP}
+C {lab_pin.sym} 420 300 0 0 {name=lp10d lab=VDD}
 T {charge sharing into Ci, opens early on P2E} 600 -100 0 0 0.3 0.3 {}
 C {tg.sym} 600 0 0 0 {name=x5}
 C {lab_pin.sym} 560 0 0 0 {name=l49 lab=IPP}

@@ -77,14 +77,15 @@ outputs from 28 to 17, and the pin buffers from 8 to 6. Every NAND and NOR stack
 
 - A dynamic toggle flop in the wake counter lost its precharged node at ff_hot, where a later
   stage holds its clock high for up to 2 us and off-PMOS leakage raised the node by 0.2 V in
-  250 ns. RUN then rose after 2 cycles. The counter keeps the static tffr flop.
+  250 ns. RUN then rose after 2 cycles. The counter stays static.
 - The SR latch placed straight on the StrongARM outputs with no preset came up at its
   metastable point in power-down, with 17.5 uA of crowbar current at ff_hot. One NMOS now pulls
   its qb node low while HOLD is high.
 - Delay inverters with 1.5 um NMOS drew 23 nA at ff_hot in phase_gen, because a longer off NMOS
   leaks more in this kit. The NMOS is now 0.13 um and the delay comes from a 3.5 um PMOS.
 - With 2.5 um PMOS the P2 to P1 gap was 4.76 ns at ff_hot. 3.5 um gives 6.41 ns, and ss_cold
-  stays at 10.3 ns (logic bench).
+  stays at 10.3 ns (logic bench). At ff, 1.32 V, -40 C the P2 to P1 gap was then 4.92 ns, so the
+  P1 pull-up alone went to 4.5 um: 6.07 ns there and 10.9 ns at ss_cold.
 - With 0.13 um NMOS in every gate cell the whole macro lost its operating point, although the
   logic bench converged. nor2 keeps 0.3 um NMOS, which restores it. The cause was not isolated
   to one device.
@@ -98,6 +99,29 @@ outputs from 28 to 17, and the pin buffers from 8 to 6. Every NAND and NOR stack
   node 10 mV above VDD and a NAND3 stack node floating at 0.3 to 0.4 V. Moving q0 from the top to
   the bottom of the HOLD decoder's stack cured it, and so did 1 fF on the NOR3 stack nodes.
   The first was kept.
+
+## Wake counter
+
+The three 18-device toggle flops of the wake counter were replaced by a 15-device static
+toggle cell (xschem/toggle.sch), and the arm flag became a 6-device latch, so wake_ctrl went
+from 80 to 67 devices. Each stage is a transmission-gate master and slave with a weak keeper
+whose pull-down is cut while its own gate writes, and one NMOS on PD resets the master. The
+failures on the way:
+
+- Long-L NMOS keepers leaked about 5 nA each at ff_hot when off, and 4 nA a flop through the
+  gate when on. The keepers use minimum-length NMOS and a long PMOS.
+- With the clock device at the bottom of each keeper stack the ff_hot logic run stopped with
+  'timestep too small' at node clk, 0.3 ns into the first counted CLK rise, with the stack node
+  at about 0.3 V between two off devices. The clock device now sits next to the storage node.
+- After the P1 pull-up of phase_gen was lengthened, the logic bench stopped the same way at
+  9.0 us at ff, 1.08 V, 85 C, 0.3 ns into a CLK rise while the gated clock ck0b was pushed
+  26 mV above VDD. 1 fF on ck0b removed the stop at all seven corners.
+
+The hold stays 8.3 or 8.7 cycles and the first reference comes 9.21 cycles after PD falls at
+every corner (table under Crossings), and wake_ctrl draws 8.8 nA in power-down at ff_hot
+against 9.7 nA before. Flops of about 8 devices would need single-device pass gates, which lose
+a threshold at 1.08 V and -40 C, or dynamic nodes, so the logic stays above the plan's 100
+devices.
 
 ## Comparator
 
@@ -117,17 +141,21 @@ A single NMOS that parks a plate on VCM while HOLD is high stalls at ss_cold, wh
 gate-source voltage is only 0.48 V: a 100 fF node started at VDD was still at 0.83 V after
 10 us. The plates of Cs and Cs2 are parked by single PMOS devices with the gate on HOLDB, which
 reach VCM from either rail within 0.7 us at ss_cold. The Ci short and every signal-path switch
-stay transmission gates, and sc_int1 and sc_int2 hold 28 devices each.
+that passes a level near VCM stay transmission gates. The four DAC switches are single devices,
+a PMOS to VREFP (0.85 V) and an NMOS to VREFN (0.35 V), which conduct at every corner, so sc_int1
+holds 24 devices and sc_int2 28.
 
 ## Charge ratio at ss_cold
 
-At ss_cold the charge bench reads an input to reference weight error of 0.202 % against its
-0.2 % row (0.002 % at tt, 0.016 % at ff_hot). After the first of the four sharings the error is
-0.07 %, and the responses then add up to within 0.1 uV. From the second sharing on, a term of
-about 0.1 mV a sharing appears in the two runs at 0.5 FS only. In the -0.5 FS run with D held
-high, Vi reaches 69 mV and V2 reaches -67 mV after four sharings, beyond the loop's normal swing
-of about 45 mV, where the amplifier's gain at ss_cold is lower. The switches settle within
-1 uV. The row is left open rather than measured over fewer sharings.
+At ss_cold the charge bench read an input to reference weight error of 0.199 to 0.202 % against
+its 0.2 % row (0.006 % at tt, 0.011 % at ff_hot). The error appeared from the second sharing on,
+and only in the two runs at 0.5 FS, because from then on each outer plate starts phase 1 from
+the reference of the previous phase 2 instead of from VCM. At -0.5 FS the P plate must move
+0.375 V (VREFP to 0.475 V) and at +0.5 FS only 0.125 V, and the 0.3 um input gates, with
+0.475 to 0.725 V on their channel at 1.08 V and -40 C, leave a residue of about 0.1 % of that
+step after 470 ns. Both input gates were widened to 0.6 um: the error is 0.058 % at ss_cold
+(charge bench, ss_cold, on the circuit of this change), and 1.2 um gave 0.068 % because the
+channel charge grows. The Vi and V2 steps moved by less than 0.1 mV.
 
 ## Minimum-width switches under mismatch
 
@@ -240,7 +268,7 @@ off. The cause was not isolated device by device. A larger gmin (1e-10), cshunt 
 failure.
 
 What held: Gear at reltol = 1e-4 with the default tolerances ran the three 512-cycle runs at tt
-to the end, and a shunt of 1e15 Ohm at every node (rshunt, at most 1.3 fA a node) lets the
+to the end, and a shunt of 1e15 Ohm at every node (rshunt, at most 1.3 fA a node, later 1e13 Ohm) lets the
 power-down operating point at ss_cold converge without gmin or source stepping. With both, the
 three decks that had stopped (tt at 131.5 us, ss_cold at 17.5 us and at the operating point) ran
 past those points. Every bench therefore runs with method = gear, reltol = 1e-4 and
@@ -266,8 +294,7 @@ The rework cut rico_dsm from about 330 to 252 MOS devices and removed the slow d
 the unloaded stack nodes. A 512-cycle run now takes 794 to 841 CPU-seconds at tt and ff_hot,
 with 319 to 330 timepoints a cycle (about 25 % of them rejected) and 3.0 Newton iterations a
 timepoint (sign-off run of commit d9f93d3 in a clean clone), against 1320 to 1440 seconds and
-4.5 iterations before. That is still more than twice the plan's 360 seconds. Three attempts
-are recorded:
+4.5 iterations before. That is still more than twice the plan's 360 seconds. The attempts:
 
 1. Fewer devices and edges (logic from 208 to 147 devices, complements made once and routed):
    from about 1320 to 800 CPU-seconds.
@@ -277,35 +304,61 @@ are recorded:
 3. The offset deck with a 50 ns or 200 ns maximum step and vntol = 1e-5: no gain beyond the
    first, because the logic's edges set the step.
 
-The remaining cost follows the device count (the wake counter alone holds 54 devices that idle
-during conversion) and the rejected timepoints after each clock edge. Both stay listed.
+4. A 100 ns maximum step instead of 20 ns. On a 40-cycle run at tt it saved 9 %, and on the
+   whole 512-cycle run at tt and x = +0.5 only 3 % (751 against 775 CPU-seconds, run by hand from
+   the bench's own deck). The two runs agreed in density (0.750 and 0.752) but not in decisions:
+   143 of the 516 bits differed, the first at bit 108. The loop is marginally damped, so any
+   change of step moves a later decision. A reltol of 3e-4 changed 8 of the first 36 decisions
+   in the same way. The step stays at 20 ns, and no looser tolerance is used, because none can
+   give the same 512 decisions as reltol = 1e-4.
+5. Fewer devices: wake_ctrl from 80 to 67 (design notes, Wake counter) and the four DAC
+   transmission gates of sc_int1 replaced by single devices, 235 devices in all.
+
+The remaining cost follows the device count and the five groups of sequential edges a cycle
+(P2 falling, P1 rising, P1 falling, P2 rising with the decision, and the DAC select), each of
+which costs about 30 accepted timepoints at steps of 25 to 45 ps, and about a quarter of the
+timepoints are rejected by the truncation-error test as an edge starts. Both stay listed.
 
 ## Operating point at ss_cold
 
 In the sign-off run of commit d9f93d3 the whole macro found no operating point at ss_cold:
-dynamic gmin, true gmin and source stepping all failed. At x = 0 and +0.5 the transient
-fallback then ran to the end, but the modulator bench rejects such a start because it can
-leave latches undecided; at x = -0.5 the transient start failed too. The release bench, with
-the same macro, converges at ss_cold. The cause was not isolated in this change.
+dynamic gmin, true gmin and source stepping all failed, and ngspice fell back to a transient
+start, which the modulator bench rejects. The power-down state was read from the transient
+start by marking every MOS device with more than 0.35 V of drive as on and joining the nodes
+that on devices connect. About 25 nodes reached no source that way, so only leakage set their
+level: the amplifier's tail and CMFB sense nodes (ntail, ptail, sensep, sensen, cmtail), the
+comparator's tail, and the stack nodes of the NAND, NOR and counter gates. At ss, -40 C an off
+switch leaks well under a picoampere, so with the 1e15 Ohm node shunt these nodes sat on
+conductances of 1e-15 S beside 1e-3 S elsewhere, and Newton could not settle them. With a
+1e13 Ohm shunt (0.1 pA a volt, still below the leakage of one off switch at any other corner)
+the operating point converges at once at ss_cold, without gmin or source stepping. The three
+ss_cold runs of the modulator bench then ran to the end with density errors of 0, 0.195 and
+0.195 %FS (x = -0.5, 0, +0.5) and 840 to 875 CPU-seconds each (`signoff sim ... modulator
+--corner ss_cold` with rshunt = 1e13, on the circuit of commit fad032d). Clamping each of these
+nodes with a device would have added about 25 devices against the simulation budget, so every
+bench now runs with rshunt = 1e13.
 
 ## Crossings
 
 Each block's shortest bench was run once at the crossings of the ranges with `make crossings`
-(benches/crossing_corners.toml), on the circuit of commit d9f93d3. ss_cold (ss, 1.08 V, -40 C)
-is a locked corner and is judged in the sign-off run.
+(benches/crossing_corners.toml), on the circuit of this change, together with the three locked
+corners. ss_cold (ss, 1.08 V, -40 C) is a locked corner and is judged in the sign-off run.
 
 | Block | Crossing | Figure | Result |
 |---|---|---|---|
-| ota and bias (amp) | ff, 1.08 V, 85 C | gain 37.7 dB, PM 111/72 deg, gm/Id 21.7/24.9 | met |
-| ota and bias (amp) | ff, 1.32 V, -40 C | gain 41.9 dB, PM 109/69 deg, gm/Id 33.4/38.5 | met |
+| ota and bias (amp) | ff, 1.08 V, 85 C | gain 37.7 dB, PM 111/72 deg | met |
+| ota and bias (amp) | ff, 1.32 V, -40 C | gain 41.9 dB, PM 109/69 deg | met |
 | ota and bias (amp) | ss, 1.08 V, -40 C, fast passives | gain 42.4 dB, PM 108/77 deg, tails 99/83 mV | met |
-| ota and bias (amp) | ff, 1.32 V, 85 C, slow passives | gain 37.6 dB, PM 107/76 deg, gm/Id 21.7/24.9 | met |
-| sc_int1 and sc_int2 (charge) | all four | ratio error 0.001 to 0.062 %, Vi step 11.3 mV, V2 step -10.3 to -10.9 mV | met |
-| logic (logic) | ff, 1.08 V, 85 C | gaps 9.7/8.3 ns, leads 9.3/9.5 ns, hold 8.3 to 8.7 cycles | met |
-| logic (logic) | ff, 1.32 V, 85 C, slow passives | gaps 7.5/6.4 ns, leads 6.8/6.9 ns | met |
-| logic (logic) | ff, 1.32 V, -40 C | stopped with 'timestep too small' at node clk at 13.0 us | listed |
-| logic (logic) | ss, 1.08 V, -40 C, fast passives | no operating point | listed |
+| ota and bias (amp) | ff, 1.32 V, 85 C, slow passives | gain 37.6 dB, PM 107/76 deg | met |
+| sc_int1 and sc_int2 (charge) | all four | ratio error 0.0004 to 0.033 %, Vi step 11.33 to 11.35 mV, V2 step -10.3 to -10.9 mV | met |
+| logic (logic) | ff, 1.08 V, 85 C | gaps 9.73/10.3 ns, leads 10.2/9.5 ns, hold 8.3 to 8.7 cycles | met |
+| logic (logic) | ff, 1.32 V, -40 C | gaps 5.76/6.07 ns, leads 6.07/5.69 ns, hold 8.3 to 8.7 cycles | met |
+| logic (logic) | ss, 1.08 V, -40 C, fast passives | gaps 10.3/10.9 ns, leads 12.8/12.0 ns, hold 8.3 to 8.7 cycles | met |
+| logic (logic) | ff, 1.32 V, 85 C, slow passives | gaps 7.57/7.95 ns, leads 7.37/6.91 ns, hold 8.3 to 8.7 cycles | met |
 | whole macro (release) | all four | first reference 9.21 cycles after PD falls | met |
+
+The ff, 1.32 V, -40 C logic run had stopped at 13.0 us and the ss, 1.08 V, -40 C one had found no
+operating point with the old wake counter and the 1e15 Ohm shunt. Both now run to the end.
 
 ## Wake-up at -0.5 FS
 
