@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: netlist typ corners mc wake amp pd crossings test signoff clean
+.PHONY: netlist typ corners mc wake amp pd model decim crossings test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -39,6 +39,15 @@ amp: netlist
 pd: netlist
 	signoff sim $(CONFIG) pd --corner ff_hot
 
+# Block runs, model spectra and SNDR at every corner
+model: netlist
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(JOBS)
+
+# Decimator testbench, then place and route
+decim:
+	tclsh benches/decim.tcl
+	tclsh benches/decim_flow.tcl
+
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_lv,ff_cold,ss_cold_bcs,ff_hot_wcs,ss_cold
 build/crossings.toml: $(CONFIG) benches/crossing_corners.toml
@@ -52,6 +61,7 @@ crossings: netlist build/crossings.toml
 
 test:
 	tclsh tests/measure_test.tcl
+	tclsh tests/fft_test.tcl
 
 signoff: netlist
 	signoff run $(CONFIG) -j $(JOBS)

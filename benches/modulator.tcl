@@ -1,6 +1,7 @@
 # Whole-modulator conversion run
 
 source [file join [file dirname [info script]] .. tcl trace.tcl]
+source [file join [file dirname [info script]] .. tcl model.tcl]
 
 # Read the corner
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_XIN} {
@@ -143,3 +144,11 @@ puts [format "rejected_pct = %.1f" [expr {100.0 * $effort(rejected) / $points}]]
 puts [format "points_per_cycle = %.0f" [expr {$points * $period / $stop}]]
 puts [format "density_err_pct = %.4f" $error]
 puts [format "power_uw = %.4f" [expr {$power * 1e6}]]
+
+# Model at the same input, fitted from this corner's block runs
+if {[catch {model::dc_density $xin $cycles} model_density]} {
+    puts stderr "modulator: $model_density"
+    exit 1
+}
+puts [format "model_density = %.5f" $model_density]
+puts [format "model_diff_pct = %.4f" [expr {100 * abs($model_density - $density)}]]

@@ -66,7 +66,7 @@ C {lab_pin.sym} 620 -130 0 0 {name=l33 lab=P1B}
 C {lab_pin.sym} 580 -100 0 0 {name=l34 lab=P1E}
 C {lab_pin.sym} 620 -70 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 -100 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M3 l=4.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M3 l=3.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 780 -100 0 0 {name=l38 lab=P1B}
 C {lab_pin.sym} 820 -70 0 0 {name=l39 lab=P1}

@@ -1,0 +1,415 @@
+# rico_dsm real-number model from block runs
+
+source [file join [file dirname [info script]] trace.tcl]
+source [file join [file dirname [info script]] fit.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable boltzmann 1.380649e-23
+}
+
+# Corner settings from the signoff environment
+proc model::corner {} {
+    global env
+    set corner {}
+    foreach {key name} {
+        header SIGNOFF_HEADER netlist SIGNOFF_NETLIST folder SIGNOFF_DIR name SIGNOFF_CORNER
+        vdd SIGNOFF_VDD temp SIGNOFF_TEMP fclk SIGNOFF_FCLK vrefp SIGNOFF_VREFP vrefn SIGNOFF_VREFN
+    } {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "model: $name is not set"
+        }
+        dict set corner $key $env($name)
+    }
+    foreach key {vdd temp fclk vrefp vrefn} {
+        if {![string is double -strict [dict get $corner $key]]} {
+            error "model: $key of the corner is '[dict get $corner $key]', not a number"
+        }
+    }
+    return $corner
+}
+
+# Run one ngspice deck and return its log, failing on any sign of trouble
+proc model::spice {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "model: ngspice failed on [file tail $deck]: $message"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)transient op started} {(?i)simulation\(s\) aborted}} {
+        if {[regexp $pattern $text line]} {
+            error "model: ngspice reported '$line' in $log"
+        }
+    }
+    return $text
+}
+
+# True for a number that is neither infinite nor NaN
+proc model::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
+# Value printed as "name = number" in a log
+proc model::printed {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![model::finite $value]} {
+        error "model: ngspice printed no value for $name"
+    }
+    return $value
+}
+
+# Supplies, references and bias current shared by both block decks
+proc model::supplies {} {
+    return "vdd vdd 0 {vdd}
+vrefp vrefp_s 0 {vrefp}
+vrefn vrefn_s 0 {vrefn}
+vcm vcm_s 0 {vcm}
+rrefp vrefp_s vrefp {rsrc}
+rrefn vrefn_s vrefn {rsrc}
+rcm vcm_s vcm {rsrc}
+bibias vdd ibias i = {ibias} * (1 - exp(-max(v(vdd) - v(ibias), 0) / 0.05))"
+}
+
+# Write the 64-cycle loop deck: forced bits 1100 and an input pattern 11110000
+# The two patterns are orthogonal over eight cycles, so the fit can tell the DAC weight from the input weight.
+proc model::loop_deck {corner step} {
+    set folder [dict get $corner folder]
+    set deck [file join $folder loop.sp]
+    set channel [open $deck w]
+    puts $channel "* rico_dsm integrators with forced bits and a stepped input
+.include \"[dict get $corner header]\"
+.include \"[dict get $corner netlist]\"
+.param ustep=$step
+
+* supplies, references and the input through the source impedance
+[model::supplies]
+vinp inp_s 0 pulse({vcm - ustep / 2} {vcm + ustep / 2} {2.25 / fclk} {tedge} {tedge} {4 / fclk - tedge} {8 / fclk})
+vinn inn_s 0 pulse({vcm + ustep / 2} {vcm - ustep / 2} {2.25 / fclk} {tedge} {tedge} {4 / fclk - tedge} {8 / fclk})
+rinp inp_s inp {rsrc}
+rinn inn_s inn {rsrc}
+
+* clock, run and hold, held for one cycle
+vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
+vrun run_s 0 pwl(0 0 {1 / fclk} 0 {1 / fclk + tedge} {vdd})
+vhold hold_s 0 pwl(0 {vdd} {1 / fclk} {vdd} {1 / fclk + tedge} 0)
+rclk clk_s clk {rsrc}
+rrun run_s run {rsrc}
+rhold hold_s hold {rsrc}
+
+* forced bit pattern 1100, changing in phase 1
+vd d_s 0 pulse(0 {vdd} {1.25 / fclk} {tedge} {tedge} {2 / fclk - tedge} {4 / fclk})
+vdb db_s 0 pulse({vdd} 0 {1.25 / fclk} {tedge} {tedge} {2 / fclk - tedge} {4 / fclk})
+rd d_s d {rsrc}
+rdb db_s db {rsrc}
+
+* the two integrators with their amplifier, phases and DAC control
+xphase clk run p1 p1b p1e p1eb p2 p2b p2e p2eb ckc vdd 0 phase_gen
+xdac d db p2 selp selpb seln selnb vdd 0 dac_ctrl
+xbias ibias 0 vbn vdd 0 bias
+xint1 inp inn vrefp vrefn vcm vip vin selp selpb seln selnb p1 p1b p1e p1eb p2e p2eb hold run vdd 0 sc_int1
+xint2 vip vin aip ain v2p v2n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb hold run vdd 0 sc_int2
+xota aip ain v2p v2n vcm vrefn vbn 0 p1 p1b p2 p2b hold run vdd 0 ota
+
+* comparator input load
+ccmpp v2p 0 10f
+ccmpn v2n 0 10f
+cckc ckc 0 10f
+
+.option reltol=1e-4 trtol=7 abstol=1e-12 vntol=1e-6
+.save v(vip) v(vin) v(v2p) v(v2n) v(d) v(inp) v(inn)
+.tran 2n {66 / fclk} 0 50n
+.control
+run
+rusage all
+wrdata [file join $folder vi.txt] v(vip)-v(vin)
+wrdata [file join $folder v2.txt] v(v2p)-v(v2n)
+wrdata [file join $folder d.txt] v(d)
+wrdata [file join $folder u.txt] v(inp)-v(inn)
+.endc
+.end"
+    close $channel
+    return $deck
+}
+
+# Write the amplifier noise deck: sc_int2 and the ota held with Cs2 between VIP and AIP
+# The clocked circuit never connects Cs2 to both at once. Held this way, the noise referred to
+# VIP is the noise that the second integrator adds to Vi.
+proc model::noise_deck {corner} {
+    set folder [dict get $corner folder]
+    set deck [file join $folder noise.sp]
+    set channel [open $deck w]
+    puts $channel "* rico_dsm amplifier noise referred to the second integrator input
+.include \"[dict get $corner header]\"
+.include \"[dict get $corner netlist]\"
+
+[model::supplies]
+
+* ota clocks parked in phase 1, sc_int2 with P2 and P1E closed
+vp1 p1 0 {vdd}
+vp1b p1b 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vdd}
+vhold hold 0 0
+vholdb holdb 0 {vdd}
+vs1 s1 0 0
+vs1b s1b 0 {vdd}
+vs1e s1e 0 {vdd}
+vs1eb s1eb 0 0
+vs2 s2 0 {vdd}
+vs2b s2b 0 0
+vs2e s2e 0 0
+vs2eb s2eb 0 {vdd}
+
+* differential test input at VIP and VIN
+vtest test 0 dc 0 ac 1
+evip vip vcm test 0 0.5
+evin vin vcm test 0 -0.5
+
+xbias ibias 0 vbn vdd 0 bias
+xint2 vip vin aip ain v2p v2n vcm s1 s1b s1e s1eb s2 s2b s2e s2eb hold holdb vdd 0 sc_int2
+xota aip ain v2p v2n vcm vrefn vbn 0 p1 p1b p2 p2b hold holdb vdd 0 ota
+ccmpp v2p 0 10f
+ccmpn v2n 0 10f
+
+* hold the inputs at VCM for DC only
+lhp aip vcm 1e12
+lhn ain vcm 1e12
+
+* hold the NMOS gates at their restored level, with the switched restore cap as 80 MOhm
+vshp aip shp {vcm - vrefn}
+vshn ain shn {vcm - vrefn}
+lgnp xota.gnp shp 1e12
+lgnn xota.gnn shn 1e12
+rrsp xota.gnp shp 80e6
+rrsn xota.gnn shn 80e6
+
+.control
+op
+noise v(v2p, v2n) vtest dec 20 1e5 1e10
+setplot noise2
+let total = onoise_total
+print total
+ac lin 1 1e5 1e5
+let gain = mag(v(v2p) - v(v2n))
+print gain
+.endc
+.end"
+    close $channel
+    return $deck
+}
+
+# Capacitance of a cap_cmim instance of a cell, at 1.5 fF/um2 and 40 aF/um of edge
+proc model::capacitance {netlist cell instance} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set pattern "(?i)\\.subckt\\s+$cell\\M.*?\\n\\.ends"
+    if {![regexp $pattern $text body]} {
+        error "model: no subcircuit $cell in $netlist"
+    }
+    if {![regexp -line "(?i)^$instance\\s.*cap_cmim\\s.*w=(\\S+)\\s+l=(\\S+)\\s+m=(\\d+)" $body -> width length copies]} {
+        error "model: no cap_cmim $instance in $cell"
+    }
+    set width_um [expr {$width * 1e6}]
+    set length_um [expr {$length * 1e6}]
+    return [expr {$copies * (1.5e-15 * $width_um * $length_um + 40e-18 * 2 * ($width_um + $length_um))}]
+}
+
+# Root-mean-square residual of a linear fit
+proc model::residual {rows targets coefficients} {
+    set sum 0.0
+    foreach row $rows target $targets {
+        set estimate 0.0
+        foreach x $row c $coefficients {
+            set estimate [expr {$estimate + $x * $c}]
+        }
+        set sum [expr {$sum + ($target - $estimate) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $rows])}]
+}
+
+# Fit vi(k+1) = beta vi(k) + h d(k) + a u(k) + c1 and v2(k) = gamma v2(k-1) - g vi(k) + c2
+# Every sign is fitted, so that a reversed DAC or integrator reaches the model as it is.
+proc model::fit_loop {vi v2 bits inputs} {
+    set count [llength $vi]
+    if {[llength $v2] != $count || [llength $bits] != $count || [llength $inputs] != $count} {
+        error "model: sampled sequences of unequal length"
+    }
+    if {$count < 16} {
+        error "model: $count samples are too few for the loop fit"
+    }
+    set rows {}
+    set targets {}
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set sign [expr {[lindex $bits $k] ? 1.0 : -1.0}]
+        lappend rows [list [lindex $vi $k] $sign [lindex $inputs $k] 1.0]
+        lappend targets [lindex $vi [expr {$k + 1}]]
+    }
+    set first [fit::least_squares $rows $targets]
+    set vi_residual [model::residual $rows $targets $first]
+    lassign $first beta dac_weight input_weight c1
+    set rows {}
+    set targets {}
+    for {set k 1} {$k < $count} {incr k} {
+        lappend rows [list [lindex $v2 [expr {$k - 1}]] [lindex $vi $k] 1.0]
+        lappend targets [lindex $v2 $k]
+    }
+    set second [fit::least_squares $rows $targets]
+    set v2_residual [model::residual $rows $targets $second]
+    lassign $second gamma minus_g c2
+    foreach value [concat $first $second] {
+        if {![model::finite $value]} {
+            error "model: the loop fit gives '$value'"
+        }
+    }
+    if {$input_weight == 0 || $minus_g == 0} {
+        error "model: the fit finds no input or no second integrator"
+    }
+
+    # Refuse a loop that the equations do not describe: the residual must stay a small part of a DAC step
+    if {$vi_residual > 0.05 * abs($dac_weight) || $v2_residual > 0.05 * abs($minus_g * $dac_weight)} {
+        error "model: the integrators do not follow the loop equations (residuals $vi_residual and $v2_residual V)"
+    }
+    return [dict create beta $beta dac_weight $dac_weight input_weight $input_weight c1 $c1 \
+        gamma $gamma g [expr {-$minus_g}] c2 $c2 vi_residual $vi_residual v2_residual $v2_residual]
+}
+
+# Block runs at the corner: loop fit, amplifier noise and kT/C, as model parameters
+proc model::parameters {{corner {}}} {
+    variable boltzmann
+    if {$corner eq ""} {
+        set corner [model::corner]
+    }
+    set folder [dict get $corner folder]
+    set period [expr {1.0 / [dict get $corner fclk]}]
+    set threshold [expr {[dict get $corner vdd] / 2.0}]
+    set full_scale [expr {[dict get $corner vrefp] - [dict get $corner vrefn]}]
+
+    # Run the integrators
+    puts "model: 64-cycle integrator run at [dict get $corner name]"
+    set text [model::spice [model::loop_deck $corner 0.1] [file join $folder loop.log]]
+    set cpu [model::printed $text {Total analysis time \(seconds\)}]
+
+    # Sample Vi and the input in phase 1, V2 and D in phase 2 of cycles 2 to 65
+    set vi_trace [trace::read [file join $folder vi.txt]]
+    set v2_trace [trace::read [file join $folder v2.txt]]
+    set d_trace [trace::read [file join $folder d.txt]]
+    set u_trace [trace::read [file join $folder u.txt]]
+    set vi {}
+    set v2 {}
+    set bits {}
+    set inputs {}
+    for {set k 2} {$k < 66} {incr k} {
+        lappend vi [trace::at $vi_trace [expr {($k + 0.25) * $period}]]
+        lappend inputs [trace::at $u_trace [expr {($k + 0.45) * $period}]]
+        lappend v2 [trace::at $v2_trace [expr {($k + 0.75) * $period}]]
+        lappend bits [expr {[trace::at $d_trace [expr {($k + 0.75) * $period}]] > $threshold}]
+    }
+    set found [model::fit_loop $vi $v2 $bits $inputs]
+
+    # Run the amplifier noise
+    puts "model: amplifier noise at [dict get $corner name]"
+    set text [model::spice [model::noise_deck $corner] [file join $folder noise.log]]
+    set total [model::printed $text total]
+    set gain [model::printed $text gain]
+
+    # Turn the fit into the loop equations
+    dict with found {}
+    set alpha [expr {-$input_weight}]
+    set parameters [dict create \
+        beta $beta \
+        alpha $alpha \
+        dac [expr {$dac_weight / ($alpha * $full_scale)}] \
+        gamma $gamma \
+        g $g \
+        full_scale $full_scale \
+        offset1 [expr {-$c1 / $alpha}] \
+        offset2 [expr {-$c2 / $g}]]
+
+    # The comparator offset sits behind the second integrator's gain, and the nominal corners
+    # carry no mismatch, so it enters as zero.
+    dict set parameters offset3 0.0
+
+    # Noise a cycle: kT/C of both sampling events on each side, and the amplifier's wideband
+    # noise referred to VIP, taken twice because the integrator keeps the difference of the
+    # amplifier's errors at the ends of phase 1 and phase 2. That difference cancels the flicker
+    # noise to first order, and the run starts at 100 kHz to avoid the gate leakage noise that
+    # the unclocked Cf integrates below that. This is an estimate, because ngspice has no
+    # periodic noise analysis.
+    set kt [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
+    set netlist [dict get $corner netlist]
+    set cs [model::capacitance $netlist sc_int1 XCSP]
+    set cs2 [model::capacitance $netlist sc_int2 XCS2P]
+    set amplifier [expr {2 * ($total / $gain) ** 2}]
+    dict set parameters noise1 [expr {sqrt(4 * $kt / $cs)}]
+    dict set parameters noise2 [expr {sqrt(4 * $kt / $cs2 + $amplifier)}]
+    dict set parameters noise_ota [expr {sqrt($amplifier)}]
+    dict set parameters cs $cs
+    dict set parameters cs2 $cs2
+    dict set parameters cpu_s $cpu
+    dict set parameters vi_residual [dict get $found vi_residual]
+    dict set parameters v2_residual [dict get $found v2_residual]
+    return $parameters
+}
+
+# Compile the model into a folder
+proc model::compile {folder} {
+    variable root
+    set binary [file join $folder rico_dsm_model.vvp]
+    if {[catch {exec iverilog -g2012 -o $binary \
+            [file join $root model rico_dsm_model.sv] [file join $root model rico_dsm_model_tb.sv] 2>@1} message]} {
+        error "model: iverilog failed: $message"
+    }
+    return $binary
+}
+
+# Run the model and return its bits
+proc model::run {parameters folder cycles stimulus {seed 1}} {
+    set binary [model::compile $folder]
+    set bits_file [file join $folder model_bits.txt]
+    file delete $bits_file
+    set arguments [list +cycles=$cycles +bits=$bits_file +seed=$seed]
+    foreach name {beta alpha dac gamma g full_scale offset1 offset2 offset3 noise1 noise2} {
+        if {![dict exists $parameters $name]} {
+            error "model: parameter $name is missing"
+        }
+        lappend arguments +$name=[format %.9g [dict get $parameters $name]]
+    }
+    dict for {name value} $stimulus {
+        lappend arguments +$name=$value
+    }
+    if {[catch {exec vvp -n $binary {*}$arguments 2>@1} message]} {
+        error "model: vvp failed: $message"
+    }
+    if {[regexp {(?i)fatal|error} $message line]} {
+        error "model: the model run reported '$line'"
+    }
+    set channel [open $bits_file r]
+    set bits [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    if {[llength $bits] != $cycles} {
+        error "model: the model wrote [llength $bits] bits for $cycles cycles"
+    }
+    foreach bit $bits {
+        if {$bit ne "0" && $bit ne "1"} {
+            error "model: the model wrote '$bit', which is no bit"
+        }
+    }
+    return $bits
+}
+
+# Bit density of the model at a DC input of x full scales
+proc model::density {parameters folder x {cycles 512}} {
+    if {![string is double -strict $x]} {
+        error "model: input '$x' is not a number"
+    }
+    set level [expr {$x * [dict get $parameters full_scale]}]
+    return [trace::density [model::run $parameters $folder $cycles [dict create level $level]]]
+}
+
+# Block runs and model density in one call, for the modulator bench
+proc model::dc_density {x {cycles 512}} {
+    set corner [model::corner]
+    set parameters [model::parameters $corner]
+    return [model::density $parameters [dict get $corner folder] $x $cycles]
+}
