@@ -72,16 +72,18 @@ the specification only; each of its cases was then checked against the circuit a
      - A Hann window reads a perfect 1 kHz tone in 2^16 points at 41.8 dB.
      - moderate
      - Four-term Blackman-Harris window, tone taken as +-4 bins, bins 0 to 4 left out.
-     - known-answer tests of the Tcl FFT.
-     - no (model not built)
+     - known-answer tests of the Tcl FFT (tests/fft_test.tcl): with a Hann window the pure
+       tone reads 47.7 dB (41.8 dB with +-3 bins), and the test fails it.
+     - yes
    * - 8
      - A free-running word counter lets the first valid word hold up to 125 power-down
        bits.
      - moderate
      - The decimator synchronises rdy, starts its count at the first decision and raises
        valid on the third word.
-     - decimator bench releasing rdy at each of the 128 counter phases.
-     - no (decimator not built)
+     - decimator bench releasing rdy at each of the 128 counter phases; planted fault that
+       raises valid on the second word.
+     - yes
    * - 9
      - At 6 CPU-minutes per 512 cycles the rows need up to 233 CPU-minutes, and a long wake
        run can pass a bench time-out.
@@ -102,10 +104,11 @@ the specification only; each of its cases was then checked against the circuit a
      - The first valid decimator word after a sleep entered mid-word, without rst_n,
        holds integrator state from before the sleep.
      - moderate
-     - The decimator is to clear its integrators, combs and word counter while the
+     - The decimator clears its integrators, combs and word counter while the
        synchronised rdy is low.
-     - decimator bench checks the first valid word after a second sleep without rst_n.
-     - no (decimator not built)
+     - decimator bench checks the first valid word after a second sleep without rst_n,
+       entered at each of the 128 word phases.
+     - yes
    * - R3
      - The park switches hold the output common mode during the hold, so a wake-up time
        taken as the first entry into the band can pass while the CMFB is still settling.

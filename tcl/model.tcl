@@ -82,9 +82,10 @@ proc model::loop_deck {corner step} {
 .param ustep=$step
 
 * supplies, references and the input through the source impedance
+* The input steps in phase 2, so that every phase 1 samples a settled level.
 [model::supplies]
-vinp inp_s 0 pulse({vcm - ustep / 2} {vcm + ustep / 2} {2.25 / fclk} {tedge} {tedge} {4 / fclk - tedge} {8 / fclk})
-vinn inn_s 0 pulse({vcm + ustep / 2} {vcm - ustep / 2} {2.25 / fclk} {tedge} {tedge} {4 / fclk - tedge} {8 / fclk})
+vinp inp_s 0 pulse({vcm - ustep / 2} {vcm + ustep / 2} {2.75 / fclk} {tedge} {tedge} {4 / fclk - tedge} {8 / fclk})
+vinn inn_s 0 pulse({vcm + ustep / 2} {vcm - ustep / 2} {2.75 / fclk} {tedge} {tedge} {4 / fclk - tedge} {8 / fclk})
 rinp inp_s inp {rsrc}
 rinn inn_s inn {rsrc}
 
@@ -408,8 +409,11 @@ proc model::density {parameters folder x {cycles 512}} {
 }
 
 # Block runs and model density in one call, for the modulator bench
+# The transistor transient carries no noise, so the model it is held to runs without noise too.
 proc model::dc_density {x {cycles 512}} {
     set corner [model::corner]
     set parameters [model::parameters $corner]
+    dict set parameters noise1 0.0
+    dict set parameters noise2 0.0
     return [model::density $parameters [dict get $corner folder] $x $cycles]
 }

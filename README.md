@@ -80,8 +80,9 @@ those runs. The open items, with their reasons, are listed in `signoff/pending`,
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with the kit's OSDI models, Tcl
-and make. Sign-off uses `signoff`, the sign-off command installed on the project's machines. It
+You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with the kit's OSDI models, Tcl,
+make, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`. The plots of
+the datasheet need Python with NumPy and Matplotlib. Sign-off uses `signoff`, the sign-off command installed on the project's machines. It
 is a tool the project needs, not part of it, and only a run whose last line reads SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that every miss is on the list in `signoff/pending`.
 
@@ -92,16 +93,40 @@ is signed off; SIGNOFF OPEN means that every miss is on the list in `signoff/pen
 | `make corners` | the same modulator run at every corner |
 | `make mc` | the offset bench over 30 fixed seeds |
 | `make wake` | the wake-up bench at every corner |
+| `make model` | the block runs, the fitted real-number model over 2^16 cycles and its SNDR at every corner |
+| `make decim` | the decimator's self-checking testbench, then its place and route in the kit's OpenROAD flow |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges, outside CI |
 | `make signoff` | `signoff run` on the whole configuration, as CI does |
 
 `make netlist` writes the netlists of the xschem leaf cells into `build/netlist`. The top level,
 `spice/rico_dsm.spice`, is written by hand. The benches are in `benches/`: plain ngspice decks,
 the Tcl command bench of the whole modulator, and Tcl post-processing scripts that use the
-measurement procedures in `tcl/`.
+measurement procedures in `tcl/`. The real-number model is in `model/`, the decimator in `rtl/`
+and its flow settings in `flow/`.
+
+## Decimator
+
+rico_decim is a sinc3 decimator that turns the bit stream into 22-bit words at 1/128 of the
+clock rate (7.8125 kS/s at 1 MHz). It samples BIT on every rising edge of its clock.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | modulator clock, 1 MHz |
+| rst_n | input | asynchronous reset, active low |
+| rdy | input | RDY of the macro, synchronised by two flip-flops |
+| bit | input | modulator bit (an escaped name in SystemVerilog) |
+| data[21:0] | output | result in two's complement, x times 2^20 for an input of x full scales |
+| valid | output | high while data holds a settled word |
+
+All ones reads +1048576 and all zeros -1048576. The first two words after the synchronised rdy
+rises are not settled and are not published. valid is a level: it rises on the edge that ends
+the third word and stays high while rdy stays high, and data changes only at the end of each
+word. While the synchronised rdy is low the integrators, combs, word count, data and valid are
+cleared, so the first valid word after a sleep holds only bits of the new burst.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the tests that cover
   them.
 - `doc/design_notes.md`: the failures met during the design, with their causes and fixes.
+- `doc/datasheet.md`: every row with its figure at each corner, the view and the run.

@@ -84,8 +84,9 @@ outputs from 28 to 17, and the pin buffers from 8 to 6. Every NAND and NOR stack
 - Delay inverters with 1.5 um NMOS drew 23 nA at ff_hot in phase_gen, because a longer off NMOS
   leaks more in this kit. The NMOS is now 0.13 um and the delay comes from a 3.5 um PMOS.
 - With 2.5 um PMOS the P2 to P1 gap was 4.76 ns at ff_hot. 3.5 um gives 6.41 ns, and ss_cold
-  stays at 10.3 ns (logic bench). At ff, 1.32 V, -40 C the P2 to P1 gap was then 4.92 ns, so the
-  P1 pull-up alone went to 4.5 um: 6.07 ns there and 10.9 ns at ss_cold.
+  stays at 10.3 ns (logic bench). At ff, 1.32 V, -40 C the P2 to P1 gap is 4.92 ns. A 4.5 um P1
+  pull-up gave 6.07 ns there and 10.9 ns at ss_cold, but it was reverted (see Stops at a clock
+  edge), and the crossing stays listed.
 - With 0.13 um NMOS in every gate cell the whole macro lost its operating point, although the
   logic bench converged. nor2 keeps 0.3 um NMOS, which restores it. The cause was not isolated
   to one device.
@@ -113,9 +114,9 @@ failures on the way:
 - With the clock device at the bottom of each keeper stack the ff_hot logic run stopped with
   'timestep too small' at node clk, 0.3 ns into the first counted CLK rise, with the stack node
   at about 0.3 V between two off devices. The clock device now sits next to the storage node.
-- After the P1 pull-up of phase_gen was lengthened, the logic bench stopped the same way at
-  9.0 us at ff, 1.08 V, 85 C, 0.3 ns into a CLK rise while the gated clock ck0b was pushed
-  26 mV above VDD. 1 fF on ck0b removed the stop at all seven corners.
+- With a 4.5 um P1 pull-up in phase_gen the logic bench stopped the same way at 9.0 us at ff,
+  1.08 V, 85 C, 0.3 ns into a CLK rise while the gated clock ck0b was pushed 26 mV above VDD.
+  1 fF on ck0b removed the stop at all seven corners, and it was kept.
 
 The hold stays 8.3 or 8.7 cycles and the first reference comes 9.21 cycles after PD falls at
 every corner (table under Crossings), and wake_ctrl draws 8.8 nA in power-down at ff_hot
@@ -338,11 +339,33 @@ ss_cold runs of the modulator bench then ran to the end with density errors of 0
 nodes with a device would have added about 25 devices against the simulation budget, so every
 bench now runs with rshunt = 1e13.
 
+## Model
+
+The model's parameters come from a 64-cycle run of sc_int1, sc_int2, the amplifier, phase_gen
+and dac_ctrl at each corner, with the bits forced to 1100 and the input to +-0.1 V in the
+pattern 11110000, which is orthogonal to the bits, so that the fit separates the input weight
+from the DAC weight. Every coefficient is fitted with its sign, so that a reversed DAC runs the
+model's loop open instead of stopping the fit. The noise is an estimate: kT/C of Cs and Cs2 and
+the amplifier's output noise from .noise between 100 kHz and 10 GHz, referred to Vi. Below
+about 30 kHz the static .noise rises as 1/f^2, because gate-leakage noise integrates on the
+unclocked Cf, and that part is left out, as is flicker noise, which the two-phase sampling
+cancels to first order. Without noise the model reads 60.2 dB at tt, and with it 52.0 to
+53.6 dB over noise seeds 1 to 6, so the estimate sets the SNDR.
+
+The first fit deck stepped the input a quarter into phase 1. At ss_cold the input gates then
+had only 250 ns to settle the step, so the fit left a residual of 84 uV (1.4 uV at tt) and
+weighed the input 2.6 % below the reference (dac = 1.026), and the model's density at -0.5 FS
+lay 0.98 %FS from the transistors'. The input now steps in phase 2: at ss_cold dac is 1.005 and
+the residual 7 uV, and the noise-free model's density lies within 0.39 %FS of the transistors'
+at every corner and input that ran (the decks of the sign-off run of commit 7e13688, replayed
+by hand). The model is held to the transistors without noise, because the transistor transient
+carries none.
+
 ## Crossings
 
 Each block's shortest bench was run once at the crossings of the ranges with `make crossings`
-(benches/crossing_corners.toml), on the circuit of this change, together with the three locked
-corners. ss_cold (ss, 1.08 V, -40 C) is a locked corner and is judged in the sign-off run.
+(benches/crossing_corners.toml), on the circuit of commit 7e13688, together with the three locked
+corners (amp bench on commit 9e8c651, whose amplifier and bias are the same). ss_cold (ss, 1.08 V, -40 C) is a locked corner and is judged in the sign-off run.
 
 | Block | Crossing | Figure | Result |
 |---|---|---|---|
@@ -350,15 +373,36 @@ corners. ss_cold (ss, 1.08 V, -40 C) is a locked corner and is judged in the sig
 | ota and bias (amp) | ff, 1.32 V, -40 C | gain 41.9 dB, PM 109/69 deg | met |
 | ota and bias (amp) | ss, 1.08 V, -40 C, fast passives | gain 42.4 dB, PM 108/77 deg, tails 99/83 mV | met |
 | ota and bias (amp) | ff, 1.32 V, 85 C, slow passives | gain 37.6 dB, PM 107/76 deg | met |
-| sc_int1 and sc_int2 (charge) | all four | ratio error 0.0004 to 0.033 %, Vi step 11.33 to 11.35 mV, V2 step -10.3 to -10.9 mV | met |
-| logic (logic) | ff, 1.08 V, 85 C | gaps 9.73/10.3 ns, leads 10.2/9.5 ns, hold 8.3 to 8.7 cycles | met |
-| logic (logic) | ff, 1.32 V, -40 C | gaps 5.76/6.07 ns, leads 6.07/5.69 ns, hold 8.3 to 8.7 cycles | met |
-| logic (logic) | ss, 1.08 V, -40 C, fast passives | gaps 10.3/10.9 ns, leads 12.8/12.0 ns, hold 8.3 to 8.7 cycles | met |
-| logic (logic) | ff, 1.32 V, 85 C, slow passives | gaps 7.57/7.95 ns, leads 7.37/6.91 ns, hold 8.3 to 8.7 cycles | met |
+| sc_int1 and sc_int2 (charge) | all four | ratio error 0.0001 to 0.033 %, Vi step 11.33 to 11.35 mV, V2 step -10.3 to -10.9 mV | met |
+| logic (logic) | ff, 1.08 V, 85 C | gaps 9.7/8.3 ns, leads 9.3/9.5 ns, hold 8.3 to 8.7 cycles | met |
+| logic (logic) | ff, 1.32 V, -40 C | gaps 5.75/4.92 ns, leads 5.57/5.69 ns, hold 8.3 to 8.7 cycles | P2 to P1 gap missed, listed |
+| logic (logic) | ss, 1.08 V, -40 C, fast passives | gaps 10.3/9.0 ns, leads 11.8/12.0 ns, hold 8.3 to 8.7 cycles | met |
+| logic (logic) | ff, 1.32 V, 85 C, slow passives | gaps 7.5/6.4 ns, leads 6.8/6.9 ns, hold 8.3 to 8.7 cycles | met |
 | whole macro (release) | all four | first reference 9.21 cycles after PD falls | met |
 
 The ff, 1.32 V, -40 C logic run had stopped at 13.0 us and the ss, 1.08 V, -40 C one had found no
-operating point with the old wake counter and the 1e15 Ohm shunt. Both now run to the end.
+operating point with the old wake counter and the 1e15 Ohm shunt. Both now run to the end, and
+the P2 to P1 gap of 4.92 ns at ff, 1.32 V, -40 C is listed.
+
+## Stops at a clock edge
+
+The sign-off run of commit 9e8c651, with a 4.5 um P1 pull-up in phase_gen, stopped three runs
+with 'timestep too small': the modulator at ff_hot and x = -0.5 at 36.0 us, the wake run at
+ff_hot at 58.0 us and offset seed 9 at 51.0 us. Each stop came on the first step after a rising
+CLK breakpoint that was reached with a 20 to 50 ns step, with every node finite at the last
+accepted point and VREFP named only as the first free node. Replaying offset seed 9 by hand
+with gmin, abstol, rshunt (1e15 to 1e20), itl4 = 100 or device bypass changed nothing up to the
+stop, so the stop follows from the trajectory alone. A 20 ns step limit, or the kit capacitor's
+55 mOhm series resistor set to 55 Ohm or 55 uOhm in a run-time copy of the model, let that seed
+run to its end, but each of these moves every timepoint, so they prove nothing. A clock made
+from a tanh of a sine, with no breakpoints, stopped earlier (7 us), 6 ns before its edge.
+With the 3.5 um pull-up restored, the three decks ran past their stops (offset seed 9 to its
+end, the modulator to 60 us, the wake run to 70 us, by hand from the decks of that run), and
+the offset bench had run all 30 seeds with it before. The sign-off run of commit 7e13688, with
+the 3.5 um pull-up, then ran every bench to its end but one: the modulator at ff_hot and
+x = +0.5 stopped at 51.0 us, again on the first step after a rising CLK breakpoint. The cause
+inside ngspice or the models was not found, and that run stays listed.
+
 
 ## Wake-up at -0.5 FS
 
