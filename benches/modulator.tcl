@@ -139,7 +139,7 @@ foreach {source volts} [list vdd $vdd vrefp $env(SIGNOFF_VREFP) vrefn $env(SIGNO
 puts [format "rdy_us = %.3f" [expr {$t_rdy * 1e6}]]
 puts [format "density = %.5f" $density]
 puts "cpu_s = $effort(cpu)"
-puts [format "iterations_per_point = %.2f" [expr {$effort(iterations) / $points}]]
+puts [format "iterations_per_point = %.2f" [expr {double($effort(iterations)) / $points}]]
 puts [format "rejected_pct = %.1f" [expr {100.0 * $effort(rejected) / $points}]]
 puts [format "points_per_cycle = %.0f" [expr {$points * $period / $stop}]]
 puts [format "density_err_pct = %.4f" $error]

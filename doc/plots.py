@@ -72,11 +72,16 @@ def density(run, commit):
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=80)
     inputs = [-0.5, 0.0, 0.5]
     for corner, marker in (("tt", "o"), ("ss_cold", "s"), ("ff_hot", "^")):
-        errors = []
+        measured, errors = [], []
         for x in inputs:
             log = run / "spec" / "modulator" / f"{corner}_xin_{x:g}" / "command.log"
-            errors.append(100 * (printed(log, "density") - (1 + x) / 2))
-        axes.plot(inputs, errors, marker=marker, label=corner)
+            match = re.search(r"^density\s*=\s*(\S+)", log.read_text(), re.MULTILINE)
+            if not match:
+                print(f"plots: no density at {corner}, x = {x:g}, left out")
+                continue
+            measured.append(x)
+            errors.append(100 * (float(match.group(1)) - (1 + x) / 2))
+        axes.plot(measured, errors, marker=marker, label=corner)
     axes.axhline(1, color="grey", linestyle="--", linewidth=0.8)
     axes.axhline(-1, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input (full scales)")
@@ -104,9 +109,9 @@ def wake(run, commit):
     top.grid(True, linewidth=0.3)
     bottom.plot(time_cm[shown_cm] * 1e6, common[shown_cm] * 1e3, linewidth=0.8)
     bottom.set_ylabel("output CM (mV)")
-    bottom.set_xlabel("time (us), PD falls at 2.3 us")
+    bottom.set_xlabel("time (us), PD falls at 5.3 us")
     bottom.grid(True, linewidth=0.3)
-    wake_us = printed(folder / "run.log", "t_wake_us")
+    wake_us = printed(folder / "post.log", "t_wake_us")
     top.set_title(f"Wake-up at tt: {wake_us:.1f} us from PD falling", fontsize=9)
     figure.tight_layout()
     figure.savefig(Path("doc") / "wake.png", metadata=note(commit))

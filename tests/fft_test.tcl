@@ -3,43 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl fft.tcl]
 
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name script expected {tolerance 0}} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} result]} {
-        set ok 0
-        set result "error: $result"
-    } elseif {$tolerance == 0} {
-        set ok [expr {$result eq $expected}]
-    } else {
-        set ok [expr {abs($result - $expected) <= $tolerance}]
-    }
-    if {$ok} {
-        incr passed
-        puts "pass  $name ($result)"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL  $name: got $result, expected $expected"
-    }
-    flush stdout
-}
-
-proc check_error {name script pattern} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} result] && [string match $pattern $result]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL  $name: expected an error matching '$pattern', got '$result'"
-    }
-    flush stdout
-}
+source [file join $here harness.tcl]
 
 set cases [file join $here cases]
 set pi [expr {acos(-1)}]
@@ -187,8 +151,4 @@ check_error unknown_window {fft::sndr [lrange $signs 0 4095] -window flat} {*unk
 check_error unknown_option {fft::sndr [lrange $signs 0 4095] -bandwidth 1e4} {*unknown option*}
 check_error tone_out_of_band {fft::sndr [lrange $signs 0 4095] -tone_bin 40} {*not an in-band bin*}
 
-if {[llength $misses] > 0} {
-    puts "misses: [join $misses {, }]"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report "FFT tests"

@@ -5,41 +5,7 @@ source [file join $here .. tcl trace.tcl]
 source [file join $here .. tcl loopfit.tcl]
 source [file join $here .. tcl wake.tcl]
 
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name script expected {tolerance 0}} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} result]} {
-        set ok 0
-        set result "error: $result"
-    } elseif {$tolerance == 0} {
-        set ok [expr {$result eq $expected}]
-    } else {
-        set ok [expr {abs($result - $expected) <= $tolerance}]
-    }
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL  $name: got $result, expected $expected"
-    }
-}
-
-proc check_error {name script pattern} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} result] && [string match $pattern $result]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL  $name: expected an error matching '$pattern', got '$result'"
-    }
-}
+source [file join $here harness.tcl]
 
 set cases [file join $here cases]
 
@@ -142,9 +108,4 @@ check step_known {wake::density_step $bits 256 1024} 0.25 1e-12
 check step_zero {wake::density_step [lrepeat 640 1 0] 256 1024} 0.0 1e-12
 check_error step_short {wake::density_step [lrepeat 10 1] 256 1024} {*needed*}
 
-puts "measurement tests: $passed passed, $failed failed"
-if {[llength $misses]} {
-    puts "misses: [join $misses {, }]"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report "measurement tests"

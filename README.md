@@ -50,33 +50,39 @@ on a rising CLK edge, and the first decision follows half a cycle later.
 
 ## Results
 
-The figures below come from `signoff run signoff/modulator.toml -j 8` of commit d9f93d3 in a
-clean clone on 2026-12-23 (CI's script, 2227 s on 8 cores), on the schematic netlists. The
-later commits change only signoff/pending and the documents.
+The transistor figures below come from `signoff run signoff/modulator.toml -j 8` of commit
+7e13688 in a clean clone on 2026-12-23 (CI's script, 2545 s on 8 cores), on the schematic
+netlists. The model and decimator figures come from the same command on commit cc7c3c0, whose
+transistor circuit is the same. `doc/datasheet.md` gives every row with its view.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.195, 0.391, 0.000 | not measured (no operating point) | 0.195, 0.391, 0.195 |
+| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0, 0.39, 0 | 0.20, 0.20, 0.39 | 0.20, 0.39, stopped |
 | Active power, x = -0.5, 0, +0.5 | 10 uW | 1.16, 1.16, 1.16 uW | | |
-| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -3.13 to +3.24 mV | | |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -2.83 to +3.25 mV | | |
 | Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 37.6 dB |
 | Phase margin, differential loop | 60 deg | 107 deg | 104 deg | 111 deg |
 | Phase margin, CMFB loop | 60 deg | 74 deg | 82 deg | 71 deg |
 | gm/Id of the NMOS and PMOS input pairs | 20 per volt | 26.0, 30.0 | 33.4, 39.0 | 21.7, 24.9 |
-| Power-down current | 100 nA | | | 40.4 nA |
+| Power-down current | 100 nA | | | 39.5 nA |
 | Wake-up time | 20 us | 9.2 us | 9.2 us | 9.2 us |
-| Density step after wake-up | 1 %FS | 0.59 %FS | 0.59 %FS | 0.98 %FS |
-| Input to reference charge weight, error | 0.2 % | 0.002 % | 0.202 % (missed) | 0.016 % |
+| Density step after wake-up | 1 %FS | 0.59 %FS | 0.59 %FS | 0.39 %FS |
+| Input to reference charge weight, error | 0.2 % | 0.006 % | 0.058 % | 0.011 % |
 | Cycles from PD falling to the first reference connection | 8 to 10 | 9.21 | 9.21 | 9.21 |
 | Non-overlap of P1 and P2, both ways | 5 to 30 ns | 8.6, 7.4 ns | 10.3, 9.0 ns | 7.6, 6.4 ns |
-| SNDR, model | 48 dB | not built | | |
-| Model against transistors | 0.5 %FS | not built | | |
+| SNDR at -6 dBFS, model | 48 dB | 53.3 dB | 53.9 dB | 51.4 dB |
+| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0, 0.20, 0 %FS | 0.39, 0.20, 0.39 %FS | 0.20, 0.39, not measured |
+| Decimator testbench failures, unknown outputs after reset | 0 | 0, 0 | | |
+| Decimator setup and hold slack, routing violations | 0 ns, 0 | 791 ns, 0.093 ns, 0 | | |
 
-The offset stretch of 2 mV is missed. The planted fault that releases the loop as PD falls is
-caught by the release row. A 512-cycle run takes 794 to 841 CPU-seconds at tt and ff_hot, more
-than twice the 360 of the plan, and the whole run took 37 minutes on 8 cores. At ss_cold the
-whole macro finds no operating point by gmin or source stepping, so the modulator bench rejects
-those runs. The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The run at ff_hot and x = +0.5 stopped in the simulator at 51 us with 'timestep too small', so
+that density and its model agreement are not measured. The offset stretch of 2 mV and the SNDR
+stretch of 54 dB are missed. The planted faults (the loop released one cycle after PD falls, the
+DAC's sense reversed, valid raised on the second word) are each caught by their row. A 512-cycle
+run takes 883 to 937 CPU-seconds with eight runs sharing eight cores, 317 to 331 timepoints a
+cycle and 3.85 to 3.96 Newton iterations a timepoint, and the whole run took 42 minutes on 8
+cores (39 minutes for the run of cc7c3c0), against the plan's 6 minutes and 30 minutes. The open items, with their reasons, are
+listed in `signoff/pending`, which CI prints.
 
 ## Using it
 

@@ -293,9 +293,12 @@ VDD.
 
 The rework cut rico_dsm from about 330 to 252 MOS devices and removed the slow delay ramps and
 the unloaded stack nodes. A 512-cycle run now takes 794 to 841 CPU-seconds at tt and ff_hot,
-with 319 to 330 timepoints a cycle (about 25 % of them rejected) and 3.0 Newton iterations a
-timepoint (sign-off run of commit d9f93d3 in a clean clone), against 1320 to 1440 seconds and
-4.5 iterations before. That is still more than twice the plan's 360 seconds. The attempts:
+with 319 to 330 timepoints a cycle (about 25 % of them rejected) (sign-off run of commit
+d9f93d3 in a clean clone), against 1320 to 1440 seconds before. The bench printed 3.0 Newton
+iterations a timepoint then, but that figure came from an integer division in the bench. The
+logs of the sign-off run of commit 7e13688 give 3.85 to 3.96 at every corner, against 4.5 at tt
+and 9.2 at ss_cold for the first circuit, and the bench now divides in floating point. A run is
+still more than twice the plan's 360 seconds. The attempts:
 
 1. Fewer devices and edges (logic from 208 to 147 devices, complements made once and routed):
    from about 1320 to 800 CPU-seconds.

@@ -1,0 +1,89 @@
+# rico_dsm datasheet
+
+rico_dsm is a second-order, single-bit, discrete-time delta-sigma modulator on IHP SG13G2 for the
+diagnostics monitor of an optical transceiver. It runs at 1 MHz with an oversampling ratio of
+128, so its band is 3.9 kHz, and it draws about 1.2 uW. A passive switched-capacitor integrator
+(Cs = 100 fF into Ci = 4 pF) is followed by one switched-capacitor integrator (Cs2 = 25 fF,
+Cf = 50 fF) around an inverter-based fully differential amplifier, a StrongARM comparator and a
+one-bit DAC on the input capacitor. rico_decim, a sinc3 decimator by 128, turns the bit stream
+into 22-bit words.
+
+## Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | analog input | 0.6 V ± 0.25 V each, ±0.5 V differential full scale |
+| VREFP, VREFN | reference | 0.85 V, 0.35 V |
+| VCM | reference | 0.6 V |
+| IBIAS | current input | 100 nA into the macro, cut in power-down |
+| CLK | digital input | 1 MHz, phase 1 while high |
+| PD | digital input | high is power-down |
+| BIT | digital output | density of ones (1 + x)/2 for an input of x full scales, low while held |
+| RDY | digital output | high while the loop runs |
+
+## Timing
+
+Phase 1 follows CLK high and phase 2 CLK low, with non-overlap gaps of 6.4 to 10.3 ns over the
+corners and early phases that open 6.8 to 12.0 ns ahead of the late ones. The comparator
+decides at the start of phase 2. BIT changes a few nanoseconds after each falling CLK edge and
+is stable from the middle of the low half of CLK to the next falling edge, so you can sample it
+on the rising edge, as rico_decim does.
+
+## Modes
+
+| Mode | Entered by | Behaviour |
+|---|---|---|
+| Run | RDY high | one decision a cycle on BIT |
+| Power-down | PD high | IBIAS path open, every bias gate at its off rail, clocks stopped, BIT and RDY low |
+| Wake-up | PD falling | loop held for 8.3 to 8.7 cycles with Ci, Cf and the amplifier nodes parked on VCM, then RDY rises on a rising CLK edge and the first decision follows half a cycle later |
+
+## Figures
+
+The transistor figures come from `signoff run signoff/modulator.toml` of commit 7e13688 in a
+clean clone (CI's script, 2545 s on 8 cores), on the schematic netlists. The model and decimator
+figures come from the same command on commit cc7c3c0, whose transistor circuit is the same and
+whose transistor runs gave the same figures.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V,
+85 C, fast passives).
+
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0, 0.39, 0 | 0.20, 0.20, 0.39 | 0.20, 0.39, stopped | schematic |
+| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.16, 1.16, 1.16 uW | | | schematic |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -2.83 to +3.25 mV | | | schematic |
+| Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 37.6 dB | schematic |
+| Phase margin, differential loop | 60 deg | 107 deg | 104 deg | 111 deg | schematic |
+| Phase margin, CMFB loop | 60 deg | 74 deg | 82 deg | 71 deg | schematic |
+| Power-down current | 100 nA | | | 39.5 nA | schematic |
+| Wake-up time from PD falling | 20 us | 9.2 us | 9.2 us | 9.2 us | schematic |
+| First 256-bit density after wake-up against the settled density | 1 %FS | 0.59 %FS | 0.59 %FS | 0.39 %FS | schematic |
+| SNDR in 3.9 kHz at -6 dBFS and 1007 Hz | 48 dB | 53.3 dB | 53.9 dB | 51.4 dB | model |
+| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0, 0.20, 0 %FS | 0.39, 0.20, 0.39 %FS | 0.20, 0.39, not measured | model and schematic |
+| Decimator testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | RTL |
+| Decimator setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 791 ns and 0.093 ns | | | routed |
+| Decimator routing violations | 0 | 0 | | | routed |
+
+The project's own rows hold as well: the input to reference charge weight error is 0.006,
+0.058 and 0.011 % (limit 0.2 %), gm/Id of the NMOS and PMOS input pairs is 26.0 and 30.0,
+33.4 and 39.1, 21.7 and 24.9 per volt (limit 20), and the first reference connects 9.21 cycles
+after PD falls at every corner (8 to 10). The stretch rows are missed: the offset against 2 mV
+and the SNDR against 54 dB at every corner. The run at ff_hot and x = +0.5 stopped
+in the simulator at 51 us, so that density and its model agreement are not measured. The
+power-down current at ff_hot splits into 22.5 nA from VDD, 15.9 nA from VCM and 1.1 nA into
+IBIAS.
+
+The noise of the clocked circuit is an estimate, not a measurement: kT/C of Cs and Cs2 plus the
+amplifier's output noise from a .noise run between 100 kHz and 10 GHz, referred to the first
+integrator's output. It enters the model as seeded Gaussian sequences, and without it the model
+reads 60.2 dB at tt.
+
+## Plots
+
+Each plot is written by `python3 doc/plots.py` from the sign-off run of commit cc7c3c0, which the PNG names in its metadata.
+
+![Model spectrum at tt](spectrum.png)
+
+![Bit density error against input](density.png)
+
+![Wake-up at tt](wake.png)
