@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: netlist typ corners mc wake amp pd model decim crossings test signoff clean
+.PHONY: netlist layout core typ corners mc wake amp pd model decim crossings test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -18,6 +18,21 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(KIT_XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@ && ! grep -q 'IS MISSING' $@
+
+# Draw the core in Magic; GDS and .mag files stay in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/sc_int1.gds build/layout/ota.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
+	@grep -q 'core: done' build/layout/magic.log || (cat build/layout/magic.log; exit 1)
+
+# DRC, LVS and the amplifier and charge rows on the extracted core
+core: netlist layout
+	signoff run signoff/core.toml -j $(JOBS)
 
 # Whole modulator at -0.5, 0 and +0.5 FS
 typ: netlist
@@ -63,7 +78,7 @@ test:
 	tclsh tests/measure_test.tcl
 	tclsh tests/fft_test.tcl
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:

@@ -73,6 +73,20 @@ icm 0 xdut.cmfb dc 0 ac 0
 cdeadp v2p 0 1e-21
 cdeadn v2n 0 1e-21
 
+* copy the tail and one device of each pair for their operating points
+* The drawn ota has renumbered devices, so replicas driven by the nodes' voltages stand in for probes.
+egtail rgtail 0 vbn 0 1
+edtail rdtail 0 xdut.ntail 0 1
+xrtail rdtail rgtail 0 0 sg13_lv_nmos w=5u l=4u ng=5 m=1
+egn rgn 0 xdut.gnp 0 1
+edn rdn 0 v2n 0 1
+esn rsn 0 xdut.ntail 0 1
+xrn rdn rgn rsn 0 sg13_lv_nmos w=8u l=8u ng=2 m=1
+egp rgp 0 aip 0 1
+edp rdp 0 v2n 0 1
+esp rsp 0 xdut.ptail 0 1
+xrp rdp rgp rsp rsp sg13_lv_pmos w=20u l=1u ng=4 m=1
+
 .control
 echo "running operating point"
 op
@@ -82,9 +96,9 @@ let vocm_err_mv = 1000*((v(v2p)+v(v2n))/2-v(vcm))
 let iota_ua = -1e6*i(vdda)
 let ibias_ua = -1e6*(i(vddb)+i(vib))
 let vgn_op = v(xdut.gnp)
-let itail_op = 1e6*@n.xdut.xm6.nsg13_lv_nmos[ids]
-let gm_id_n_op = @n.xdut.xm4.nsg13_lv_nmos[gm]/@n.xdut.xm4.nsg13_lv_nmos[ids]
-let gm_id_p_op = @n.xdut.xm2.nsg13_lv_pmos[gm]/abs(@n.xdut.xm2.nsg13_lv_pmos[ids])
+let itail_op = 1e6*@n.xrtail.nsg13_lv_nmos[ids]
+let gm_id_n_op = @n.xrn.nsg13_lv_nmos[gm]/@n.xrn.nsg13_lv_nmos[ids]
+let gm_id_p_op = @n.xrp.nsg13_lv_pmos[gm]/abs(@n.xrp.nsg13_lv_pmos[ids])
 let vds_n_op = v(v2n)-v(xdut.ntail)
 let vsd_p_op = v(xdut.ptail)-v(v2n)
 let vout_diff_op = v(v2p)-v(v2n)

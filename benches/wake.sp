@@ -34,13 +34,19 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd bit rdy rico_dsm
 cbit bit 0 50f
 crdy rdy 0 50f
 
+* copy the amplifier's tail device, driven by its gate and drain voltages
+* The drawn ota has renumbered devices, so the replica's current stands in for a probe.
+egtail rgtail 0 xdut.vbn 0 1
+edtail rdtail 0 xdut.xota.ntail 0 1
+xrtail rdtail rgtail 0 0 sg13_lv_nmos w=5u l=4u ng=5 m=1
+
 * hold, then 768 decisions
-.save v(bit) v(rdy) v(xdut.v2p) v(xdut.v2n) @n.xdut.xota.xm6.nsg13_lv_nmos[ids]
+.save v(bit) v(rdy) v(xdut.v2p) v(xdut.v2n) @n.xrtail.nsg13_lv_nmos[ids]
 .tran 10n 785u 0 20n
 .control
 run
 wrdata bit.txt v(bit)
 wrdata rdy.txt v(rdy)
 wrdata cm.txt (v(xdut.v2p) + v(xdut.v2n)) / 2
-wrdata tail.txt @n.xdut.xota.xm6.nsg13_lv_nmos[ids]
+wrdata tail.txt @n.xrtail.nsg13_lv_nmos[ids]
 .endc

@@ -199,8 +199,9 @@ print gain
     return $deck
 }
 
-# Capacitance of a cap_cmim instance of a cell, at 1.5 fF/um2 and 40 aF/um of edge
-proc model::capacitance {netlist cell instance} {
+# Capacitance of the cap_cmim units between two nets of a cell, at 1.5 fF/um2 and 40 aF/um of edge
+# The nets are matched rather than instance names, because an extracted cell numbers its devices.
+proc model::capacitance {netlist cell top bottom} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
@@ -208,12 +209,31 @@ proc model::capacitance {netlist cell instance} {
     if {![regexp $pattern $text body]} {
         error "model: no subcircuit $cell in $netlist"
     }
-    if {![regexp -line "(?i)^$instance\\s.*cap_cmim\\s.*w=(\\S+)\\s+l=(\\S+)\\s+m=(\\d+)" $body -> width length copies]} {
-        error "model: no cap_cmim $instance in $cell"
+    set total 0.0
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s} $line -> plate1 plate2]} {
+            continue
+        }
+        set plates [string tolower [list $plate1 $plate2]]
+        if {$plates ne [string tolower [list $top $bottom]]} {
+            continue
+        }
+        set size {}
+        foreach key {w l} {
+            if {![regexp -nocase "\\s$key=(\[0-9.eE+-\]+)(u?)" $line -> value unit]} {
+                error "model: no $key on the cap_cmim line '$line' of $cell"
+            }
+            lappend size [expr {$unit eq "" ? $value * 1e6 : $value}]
+        }
+        set copies 1
+        regexp -nocase {\sm=(\d+)} $line -> copies
+        lassign $size width_um length_um
+        set total [expr {$total + $copies * (1.5e-15 * $width_um * $length_um + 40e-18 * 2 * ($width_um + $length_um))}]
     }
-    set width_um [expr {$width * 1e6}]
-    set length_um [expr {$length * 1e6}]
-    return [expr {$copies * (1.5e-15 * $width_um * $length_um + 40e-18 * 2 * ($width_um + $length_um))}]
+    if {$total == 0.0} {
+        error "model: no cap_cmim from $top to $bottom in $cell"
+    }
+    return $total
 }
 
 # Root-mean-square residual of a linear fit
@@ -339,8 +359,8 @@ proc model::parameters {{corner {}}} {
     # periodic noise analysis.
     set kt [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
     set netlist [dict get $corner netlist]
-    set cs [model::capacitance $netlist sc_int1 XCSP]
-    set cs2 [model::capacitance $netlist sc_int2 XCS2P]
+    set cs [model::capacitance $netlist sc_int1 IPP OPP]
+    set cs2 [model::capacitance $netlist sc_int2 SBP SAP]
     set amplifier [expr {2 * ($total / $gain) ** 2}]
     dict set parameters noise1 [expr {sqrt(4 * $kt / $cs)}]
     dict set parameters noise2 [expr {sqrt(4 * $kt / $cs2 + $amplifier)}]

@@ -35,25 +35,25 @@ C {lab_pin.sym} 80 -360 0 0 {name=l6 lab=cmfb}
 C {lab_pin.sym} 120 -330 0 0 {name=l7 lab=ptail}
 C {lab_pin.sym} 120 -360 0 0 {name=l8 lab=VDD}
 
-T {PMOS pair, 20 um2, weak inversion, well tied to source for low VSG at ss_cold} 0 -280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M2 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS pair, four 5/1 um fingers a side, weak inversion, well tied to source for low VSG at ss_cold} 0 -280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 0 {name=l9 lab=ptail}
 C {lab_pin.sym} 80 -200 0 0 {name=l10 lab=AIP}
 C {lab_pin.sym} 120 -170 0 0 {name=l11 lab=V2N}
 C {lab_pin.sym} 120 -200 0 0 {name=l12 lab=ptail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M3 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M3 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 0 {name=l13 lab=ptail}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=AIN}
 C {lab_pin.sym} 320 -170 0 0 {name=l15 lab=V2P}
 C {lab_pin.sym} 320 -200 0 0 {name=l16 lab=ptail}
 
-T {NMOS pair, 64 um2 at W/L = 1, weak inversion with the gates shifted down to VREFN. L = 8 um keeps gds low enough for 36 dB at ff_hot.} 0 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M4 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS pair, two 4/8 um fingers a side (64 um2), weak inversion with the gates shifted down to VREFN. L = 8 um keeps gds low enough for 36 dB at ff_hot.} 0 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M4 l=8u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l17 lab=V2N}
 C {lab_pin.sym} 80 0 0 0 {name=l18 lab=GNP}
 C {lab_pin.sym} 120 30 0 0 {name=l19 lab=ntail}
 C {lab_pin.sym} 120 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M5 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M5 l=8u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l21 lab=V2P}
 C {lab_pin.sym} 280 0 0 0 {name=l22 lab=GNN}
 C {lab_pin.sym} 320 30 0 0 {name=l23 lab=ntail}
@@ -135,16 +135,6 @@ C {lab_pin.sym} 1480 0 0 0 {name=l70 lab=PDB}
 C {lab_pin.sym} 1520 30 0 0 {name=l71 lab=cmfb}
 C {lab_pin.sym} 1520 0 0 0 {name=l72 lab=VDD}
 
-T {wire loads} 1400 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 210 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 180 0 0 {name=l73 lab=cmfb}
-C {lab_pin.sym} 1500 240 0 0 {name=l74 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1640 210 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1640 180 0 0 {name=l75 lab=ptail}
-C {lab_pin.sym} 1640 240 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1780 210 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1780 180 0 0 {name=l77 lab=ntail}
-C {lab_pin.sym} 1780 240 0 0 {name=l78 lab=VSS}
 
 T {Level-shift caps, 600 fF (20 um square). Below this the Miller charge of the NMOS Cgd costs mid-band gain.} 0 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=C6 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -239,16 +229,3 @@ C {lab_pin.sym} 680 1380 0 0 {name=l172 lab=HOLD}
 C {lab_pin.sym} 720 1410 0 0 {name=l173 lab=VREFN}
 C {lab_pin.sym} 720 1380 0 0 {name=l174 lab=VSS}
 
-T {wire loads of the restore caps, open between phases} 1400 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 500 0 0 {name=C10 model=cparasitic C=0.3f spiceprefix=X}
-C {lab_pin.sym} 1500 470 0 0 {name=l151 lab=RTP}
-C {lab_pin.sym} 1500 530 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1640 500 0 0 {name=C11 model=cparasitic C=0.3f spiceprefix=X}
-C {lab_pin.sym} 1640 470 0 0 {name=l153 lab=RBP}
-C {lab_pin.sym} 1640 530 0 0 {name=l154 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1780 500 0 0 {name=C12 model=cparasitic C=0.3f spiceprefix=X}
-C {lab_pin.sym} 1780 470 0 0 {name=l155 lab=RTN}
-C {lab_pin.sym} 1780 530 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 500 0 0 {name=C13 model=cparasitic C=0.3f spiceprefix=X}
-C {lab_pin.sym} 1920 470 0 0 {name=l157 lab=RBN}
-C {lab_pin.sym} 1920 530 0 0 {name=l158 lab=VSS}

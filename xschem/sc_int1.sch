@@ -130,25 +130,13 @@ C {lab_pin.sym} 300 530 0 0 {name=l78 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CIN model=cap_cmim w=8.11e-6 l=8.11e-6 m=40 spiceprefix=X}
 C {lab_pin.sym} 400 470 0 0 {name=l79 lab=VIN}
 C {lab_pin.sym} 400 530 0 0 {name=l80 lab=VSS}
-T {wire loads: outer plate with four switches, array runs} 600 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 470 0 0 {name=l81 lab=OPP}
-C {lab_pin.sym} 600 530 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 500 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 470 0 0 {name=l83 lab=OPN}
-C {lab_pin.sym} 700 530 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 470 0 0 {name=l85 lab=IPP}
-C {lab_pin.sym} 800 530 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 500 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 470 0 0 {name=l87 lab=IPN}
-C {lab_pin.sym} 900 530 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 470 0 0 {name=l89 lab=VIP}
-C {lab_pin.sym} 1000 530 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 470 0 0 {name=l91 lab=VIN}
-C {lab_pin.sym} 1100 530 0 0 {name=l92 lab=VSS}
+T {reference decoupling, four ring units a side: without it the 1 kOhm feed leaves VREFP a few fF, and ngspice stops as the DAC PMOS switches} 600 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CRP model=cap_cmim w=8.11e-6 l=8.11e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 600 470 0 0 {name=l93 lab=VREFP}
+C {lab_pin.sym} 600 530 0 0 {name=l94 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=CRN model=cap_cmim w=8.11e-6 l=8.11e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 700 470 0 0 {name=l95 lab=VREFN}
+C {lab_pin.sym} 700 530 0 0 {name=l96 lab=VSS}
 T {plates parked on VCM while held; a lone PMOS pulls from either rail within 1 us at ss_cold, an NMOS stalls above VCM} 1000 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=lp13a lab=OPP}
