@@ -24,10 +24,11 @@ set stop [expr {$pd_fall + 14e-6 + ($cycles + 1) * $period}]
 set power_from 20e-6
 set power_to [expr {$power_from + 480e-6}]
 
-# Write the deck
-set deck [file join $folder modulator.sp]
-set channel [open $deck w]
-puts $channel "* rico_dsm conversion at x = $xin
+# Write the deck for one step cap
+proc write_deck {deck step} {
+    global env root xin pd_fall stop vdd power_from power_to folder
+    set channel [open $deck w]
+    puts $channel "* rico_dsm conversion at x = $xin
 .include \"$env(SIGNOFF_HEADER)\"
 .include \"$env(SIGNOFF_NETLIST)\"
 .include \"$root/spice/rico_dsm.spice\"
@@ -61,7 +62,7 @@ cbit bit 0 50f
 crdy rdy 0 50f
 
 .save v(bit) v(rdy) i(vdd) i(vrefp) i(vrefn) i(vcm)
-.tran 10n $stop 0 20n
+.tran 10n $stop 0 $step
 .control
 run
 rusage all
@@ -73,13 +74,34 @@ meas tran i_vcm avg i(vcm) from=$power_from to=$power_to
 wrdata [file join $folder bit.txt] v(bit)
 .endc
 .end"
-close $channel
+    close $channel
+}
 
-# Run ngspice
+# Run ngspice, once more with half the step cap after a stop
+# ngspice stops with 'timestep too small' in some runs, on a step just after a clock edge,
+# with a cause not found (design notes, Stops at a clock edge). The rerun changes only the
+# step cap, and the bench prints how many runs it took.
+set deck [file join $folder modulator.sp]
 set log [file join $folder modulator.log]
-if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-    puts stderr "modulator: ngspice failed: $message"
-    exit 1
+set restarts 0
+set stopped_at {}
+foreach step {20n 10n} {
+    write_deck $deck $step
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {$step eq "20n" && [regexp {(?i)timestep too small; time = ([0-9.eE+-]+)} $text -> stop_time]} {
+            puts "modulator: ngspice stopped at [format %.3f [expr {$stop_time * 1e6}]] us with a $step step cap, running again with half of it"
+            file rename -force $log [file join $folder modulator_stopped.log]
+            incr restarts
+            set stopped_at [expr {$stop_time * 1e6}]
+            continue
+        }
+        puts stderr "modulator: ngspice failed: $message"
+        exit 1
+    }
+    break
 }
 set channel [open $log r]
 set text [read $channel]
@@ -139,6 +161,10 @@ foreach {source volts} [list vdd $vdd vrefp $env(SIGNOFF_VREFP) vrefn $env(SIGNO
 puts [format "rdy_us = %.3f" [expr {$t_rdy * 1e6}]]
 puts [format "density = %.5f" $density]
 puts "cpu_s = $effort(cpu)"
+puts "restarts = $restarts"
+if {$stopped_at ne ""} {
+    puts [format "stopped_at_us = %.3f" $stopped_at]
+}
 puts [format "iterations_per_point = %.2f" [expr {double($effort(iterations)) / $points}]]
 puts [format "rejected_pct = %.1f" [expr {100.0 * $effort(rejected) / $points}]]
 puts [format "points_per_cycle = %.0f" [expr {$points * $period / $stop}]]

@@ -124,8 +124,10 @@ the specification only; each of its cases was then checked against the circuit a
      - moderate
      - A second configuration of kind analog for the core, running the amplifier and
        integrator benches on its extracted netlist, with the layout fault.
-     - signoff run on that configuration.
-     - no (core not drawn)
+     - signoff/core.toml: DRC and LVS of sc_int1 and ota, the amp rows and the charge rows on
+       their extracted netlists at every corner, and the ci_wrong_side layout fault (clean-clone
+       CI run of commit 3cdb748, SIGNOFF PASS).
+     - yes
 
 The review of the first circuit (rows 10 to 15) and the review of the revised plan (rows 16
 to 20) were made by reading the netlists and waveforms of the first circuit and by repeating

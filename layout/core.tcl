@@ -453,13 +453,14 @@ proc draw_ota {} {
   # Assign channel tracks, bottom to top
   # Nets reached from the row below sit low and nets reached from the row above sit high,
   # so metal2 drops of different nets never overlap. Pair nets take mirrored neighbours.
-  # Channel 4 is the exception: VBN sits lowest because the tail's gate drops fall between
-  # the AIP drops of the pair, and AIP and AIN each get one clock track as a neighbour.
+  # In channel 4 the clock tracks sit lowest, with VBN between them and AIP and AIN. A clock
+  # beside only one of AIP and AIN (P1 by AIP, P2 by AIN) put 2 fF of unlike clock charge on
+  # the summing nodes and a systematic 3 mV offset at the input.
   set tracks(0) {PDB VBN PD}
   set tracks(1) {cmtail PDB VSS sensen sensep VDD cmfb}
   set tracks(2) {VCM V2N V2P GNP GNN}
   set tracks(3) {V2N V2P ntail VSS VREFN GNP GNN RBP RBN AIP AIN}
-  set tracks(4) {VBN P1 AIP HOLD AIN P2}
+  set tracks(4) {P1 HOLD P2 VBN AIP AIN}
   set tracks(5) {V2N V2P ptail VDD PDB cmfb VCM AIP AIN RTP RTN RBP RBN}
   set tracks(6) {PD PDB cmfb P1B P2B HOLDB}
   set pitch 0.7

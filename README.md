@@ -86,14 +86,16 @@ listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with the kit's OSDI models, Tcl,
-make, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`. The plots of
-the datasheet need Python with NumPy and Matplotlib. Sign-off uses `signoff`, the sign-off command installed on the project's machines. It
+You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with the kit's OSDI models, Magic,
+Netgen, KLayout, Tcl, make, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`. The plots of
+the datasheet need Python with NumPy and Matplotlib, and the layout plot the klayout module. Sign-off uses `signoff`, the sign-off command installed on the project's machines. It
 is a tool the project needs, not part of it, and only a run whose last line reads SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that every miss is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the core (sc_int1 and ota) with Magic into `build/layout` |
+| `make core` | DRC, LVS and extraction of the core, the amplifier and charge rows on its extracted netlists, and the layout fault |
 | `make typ` | the whole modulator on transistors for 512 cycles at -0.5, 0 and +0.5 FS, typical corner |
 | `make test` | the known-answer tests of the measurement scripts |
 | `make corners` | the same modulator run at every corner |
@@ -102,13 +104,46 @@ is signed off; SIGNOFF OPEN means that every miss is on the list in `signoff/pen
 | `make model` | the block runs, the fitted real-number model over 2^16 cycles and its SNDR at every corner |
 | `make decim` | the decimator's self-checking testbench, then its place and route in the kit's OpenROAD flow |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges, outside CI |
-| `make signoff` | `signoff run` on the whole configuration, as CI does |
+| `make signoff` | `signoff run` on the whole modulator configuration; CI runs it and the core's |
 
 `make netlist` writes the netlists of the xschem leaf cells into `build/netlist`. The top level,
 `spice/rico_dsm.spice`, is written by hand. The benches are in `benches/`: plain ngspice decks,
 the Tcl command bench of the whole modulator, and Tcl post-processing scripts that use the
 measurement procedures in `tcl/`. The real-number model is in `model/`, the decimator in `rtl/`
-and its flow settings in `flow/`.
+and its flow settings in `flow/`. `layout/core.tcl` draws the core; the other cells are
+simulated from their schematics.
+
+## Core layout
+
+The core, sc_int1 and ota, is drawn by `layout/core.tcl`, one Magic script that places the kit's
+devices and wires them by hand. `make layout` writes `build/layout/sc_int1.gds` and
+`build/layout/ota.gds`, and `signoff/core.toml` judges them with the kit's KLayout DRC deck,
+netgen LVS and Magic's capacitance extraction. Every bench of both configurations then
+simulates the two cells from their extracted netlists. `doc/core_layout.png` shows the layout.
+
+In sc_int1, Ci+ and Ci- take whole columns of 8.11 um MIM units in the order abba abba abba,
+Cs+ and Cs- sit at the centre, and a ring of units surrounds the array. Eight units of the
+ring's bottom row decouple VREFP and VREFN, and the rest are dummies on VSS. In ota, both input
+pairs are interleaved in common centroid with dummies, and the cell is mirrored about its
+vertical centre line.
+
+| Cell | Size | Area | Wiring capacitance |
+|---|---|---|---|
+| sc_int1 | 147.1 x 127.5 um | 18766 um2 | 410 fF |
+| ota | 76.0 x 59.1 um | 4491 um2 | 291 fF |
+
+The rows on the extracted core, from the clean-clone CI run of commit 3cdb748
+(`signoff run signoff/core.toml`, SIGNOFF PASS):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB |
+| Phase margin, differential loop | 60 deg | 111 deg | 108 deg | 116 deg |
+| Phase margin, CMFB loop | 60 deg | 67 deg | 74 deg | 64 deg |
+| Input to reference charge weight, error | 0.2 % | 0.039 % | 0.147 % | 0.031 % |
+
+DRC and LVS pass with no error on both cells, and the planted layout fault (one Ci- unit
+strapped to the Ci+ side) fails LVS of sc_int1 as it must.
 
 ## Decimator
 

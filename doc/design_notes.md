@@ -407,6 +407,76 @@ x = +0.5 stopped at 51.0 us, again on the first step after a rising CLK breakpoi
 inside ngspice or the models was not found, and that run stays listed.
 
 
+## Reference decoupling
+
+With the drawn core, the charge bench at ss_cold and -0.5 FS stopped 21 ns after a CLK fall, and
+the modulator at tt and x = +0.5 (with an earlier ota layout) at 387.005 us, 5 ns after a CLK
+rise, both with 'timestep too small' and VREFP named as the node in trouble. Both moments are
+a DAC switch of sc_int1 turning on or off. VREFP reaches the macro through the 1 kOhm source
+resistance of the bench and carried only the junctions of the two PMOS DAC switches and about
+6 fF of wiring, so its time constant was a few picoseconds against 1 ns edges. The charge deck
+of that stop was rerun at eight step ceilings from 3 to 7 ns: five of the eight stopped. With
+200 fF or 600 fF from VREFP and VREFN to ground, 16 runs at step ceilings from 3.5 to 10 ns all
+ran to their end, and the charge ratio stayed within 0.131 to 0.150 %. The stops of earlier
+sign-off runs, on the first step after a CLK edge with VREFP as the first free node, fit the
+same cause.
+
+The fix is reference decoupling on the macro: eight units of the dummy ring's bottom row, next
+to the DAC switches, now carry VREFP (four units, about 400 fF) and VREFN (four units) on their
+top plates, with their bottom plates on the VSS sheet (XCRP and XCRN in sc_int1). They cost no
+area and leave the array's surroundings unchanged. The DAC draws its charge from them and they
+recharge through the source resistance within a nanosecond.
+
+## Mirror fingers in the drawn ota
+
+The first drawn ota used wider fingers than the schematic for its mirrors: the NMOS tail XM6 as
+two 2.5/4 um fingers against five 1/4 um ones (the unit of the bias diode it mirrors), and XM1
+and XM7 as 1.75 um and 1 um fingers against 0.5 um. LVS compares total widths only, so it
+passed, but the narrow-width effect of the kit made the drawn tail carry 0.543 uA against
+0.475 uA for the schematic device at the same VBN, 14 % more. The amp bench, whose replicas
+followed the schematic, then read gm/Id of the NMOS pair as 23.7 at tt against 25.3 for the
+drawn devices. The layout now draws the schematic's unit fingers (XM6 five 1/4 um fingers, XM1
+21 and XM7 four 0.5/1 um fingers), and the schematic gives the pairs the fingers that are
+drawn (four 5/1 um fingers a side for the PMOS pair, two 4/8 um fingers for the NMOS pair).
+The finger split of the pairs lowered the DC gain at ff_hot on the schematic from 37.6 to
+36.8 dB, still above the 36 dB row.
+
+## Probes on the extracted core
+
+The extracted netlists number their devices, so the device probes of the amp bench (tail
+current, gm/Id of both pairs) and of the wake bench (tail current) would not resolve. Each
+probe is replaced by a replica device in the bench, driven by voltage-controlled sources from
+the gate, drain and source voltages of the device it stands for. On the schematic the replicas
+read exactly what the probes read (itail 0.481 uA, gm/Id 26.0 and 30.0 at tt). The model bench
+finds Cs and Cs2 by the nets of their plates instead of their instance names.
+
+The planted DAC fault moved from sc_int1's schematic to dac_ctrl (the two select gates take
+each other's data input), because sc_int1 is now simulated from its layout and a schematic
+patch there would only fail LVS.
+
+## Core layout
+
+layout/core.tcl draws sc_int1 and ota with the kit's Magic device generators and wires them by
+hand. Extraction is capacitance only.
+
+sc_int1 (147.1 x 127.5 um) is a 14 by 9 grid of 8.11 um MIM units at a 9.91 um pitch. Ci+ and
+Ci- take whole columns in the order abba abba abba, so both centroids lie on the array centre.
+Cs+ and Cs- sit side by side at the centre, each beside a hole where its top plate drops to
+metal4; the holes replace two Ci+ units placed symmetrically. A ring of units surrounds the
+array, and every Ci and ring unit has its bottom plate on one VSS sheet on metal5, which
+shields the top plates. The 24 switches sit in two mirrored rows below the array.
+
+ota (76.0 x 59.1 um) is mirrored about its vertical centre line. The PMOS pair is interleaved
+ABBA ABBA in 5 um fingers in its own ptail well, the NMOS pair ABBA in 4 um fingers, each with
+dummies at the ends. The tails, CMFB pairs and restore switches are placed on the axis or in
+mirrored pairs, and the level-shift, restore and CMFB capacitors in mirrored pairs beside them.
+
+Extraction adds 410 fF of wiring to sc_int1 and 291 fF to ota. Against the schematic, the CMFB
+loop's phase margin at ff_hot fell from 71.5 to 64.5 degrees, mostly from 44 fF of wiring on
+cmfb, and the charge weight error at ss_cold rose from 0.056 to 0.147 %, against the 0.2 % row.
+The paired nets match within 1.3 fF (V2P 21.3 and V2N 21.3 fF, GNP 33.5 and GNN 32.4 fF, AIP 21.8
+and AIN 20.5 fF, VIP 149.0 and VIN 147.1 fF).
+
 ## Wake-up at -0.5 FS
 
 The wake bench was run once at tt with x = -0.5 (a copy of the deck, outside CI, on commit
