@@ -126,7 +126,7 @@ the specification only; each of its cases was then checked against the circuit a
        integrator benches on its extracted netlist, with the layout fault.
      - signoff/core.toml: DRC and LVS of sc_int1 and ota, the amp rows and the charge rows on
        their extracted netlists at every corner, and the ci_wrong_side layout fault (clean-clone
-       CI run of commit 3cdb748, SIGNOFF PASS).
+       CI runs of commits 3cdb748 and 179a551, SIGNOFF PASS).
      - yes
 
 The review of the first circuit (rows 10 to 15) and the review of the revised plan (rows 16

@@ -50,39 +50,44 @@ on a rising CLK edge, and the first decision follows half a cycle later.
 
 ## Results
 
-The transistor figures below come from `signoff run signoff/modulator.toml -j 8` of commit
-7e13688 in a clean clone on 2026-12-23 (CI's script, 2545 s on 8 cores), on the schematic
-netlists. The model and decimator figures come from the same command on commit cc7c3c0, whose
-transistor circuit is the same. `doc/datasheet.md` gives every row with its view.
+The figures below come from `signoff run signoff/modulator.toml -j 8` of commit 179a551 in a
+clean clone on 2026-12-24 (CI's script, 3303 s for the whole CI run on 8 cores). sc_int1 and
+ota are simulated from their extracted layouts, the other cells from their schematics.
+`doc/datasheet.md` gives every row with its view.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0, 0.39, 0 | 0.20, 0.20, 0.39 | 0.20, 0.39, stopped |
-| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.16, 1.16, 1.16 uW | | |
-| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -2.83 to +3.25 mV | | |
-| Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 37.6 dB |
-| Phase margin, differential loop | 60 deg | 107 deg | 104 deg | 111 deg |
-| Phase margin, CMFB loop | 60 deg | 74 deg | 82 deg | 71 deg |
-| gm/Id of the NMOS and PMOS input pairs | 20 per volt | 26.0, 30.0 | 33.4, 39.0 | 21.7, 24.9 |
-| Power-down current | 100 nA | | | 39.5 nA |
-| Wake-up time | 20 us | 9.2 us | 9.2 us | 9.2 us |
-| Density step after wake-up | 1 %FS | 0.59 %FS | 0.59 %FS | 0.39 %FS |
-| Input to reference charge weight, error | 0.2 % | 0.006 % | 0.058 % | 0.011 % |
-| Cycles from PD falling to the first reference connection | 8 to 10 | 9.21 | 9.21 | 9.21 |
+| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.20, 0.20, 0.39 | 0, 0.39, 0.20 | 0.59, stopped, stopped |
+| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.27, 1.27, 1.27 uW | | |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.50 to +3.77 mV (missed) | | |
+| Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB |
+| Phase margin, differential loop | 60 deg | 111 deg | 108 deg | 116 deg |
+| Phase margin, CMFB loop | 60 deg | 68 deg | 74 deg | 65 deg |
+| gm/Id of the NMOS and PMOS input pairs | 20 per volt | 25.9, 30.3 | 33.3, 39.4 | 21.6, 25.0 |
+| Power-down current | 100 nA | | | 39.3 nA |
+| Wake-up time | 20 us | 9.2 us | stopped | stopped |
+| Density step after wake-up | 1 %FS | 0.20 %FS | stopped | stopped |
+| Input to reference charge weight, error | 0.2 % | 0.038 % | 0.145 % | 0.031 % |
+| Cycles from PD falling to the first reference connection | 8 to 10 | 9.22 | 9.22 | 9.21 |
 | Non-overlap of P1 and P2, both ways | 5 to 30 ns | 8.6, 7.4 ns | 10.3, 9.0 ns | 7.6, 6.4 ns |
-| SNDR at -6 dBFS, model | 48 dB | 53.3 dB | 53.9 dB | 51.4 dB |
-| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0, 0.20, 0 %FS | 0.39, 0.20, 0.39 %FS | 0.20, 0.39, not measured |
+| SNDR at -6 dBFS, model | 48 dB | 53.2 dB | 53.9 dB | 51.2 dB |
+| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0.39, 0, 0.59 %FS | 0, 0.39, 0 %FS | 0.78, stopped, stopped |
 | Decimator testbench failures, unknown outputs after reset | 0 | 0, 0 | | |
 | Decimator setup and hold slack, routing violations | 0 ns, 0 | 791 ns, 0.093 ns, 0 | | |
 
-The run at ff_hot and x = +0.5 stopped in the simulator at 51 us with 'timestep too small', so
-that density and its model agreement are not measured. The offset stretch of 2 mV and the SNDR
-stretch of 54 dB are missed. The planted faults (the loop released one cycle after PD falls, the
-DAC's sense reversed, valid raised on the second word) are each caught by their row. A 512-cycle
-run takes 883 to 937 CPU-seconds with eight runs sharing eight cores, 317 to 331 timepoints a
-cycle and 3.85 to 3.96 Newton iterations a timepoint, and the whole run took 42 minutes on 8
-cores (39 minutes for the run of cc7c3c0), against the plan's 6 minutes and 30 minutes. The open items, with their reasons, are
-listed in `signoff/pending`, which CI prints.
+On the drawn core ngspice stops with 'timestep too small' far more often than on the
+schematic. Every ff_hot modulator run stopped once; the bench reruns a stopped run with half the
+step cap, and two of the three stopped again. The wake runs at ff_hot and ss_cold stopped too.
+The cause was not found (design notes, Reference decoupling). The offset spread grew on the
+drawn core, and the 4 mV row is missed at -4.50 mV. Model agreement is missed at two runs (3 and
+4 bits of 512 against 2.56). These rows, the offset stretch of 2 mV and the SNDR stretch of 54 dB are
+listed in `signoff/pending`, which CI prints. The planted faults (the loop released one cycle
+after PD falls, the DAC's sense reversed, valid raised on the second word) are each caught by
+their row. A 512-cycle run takes 1059 to 1194 CPU-seconds with eight runs sharing eight cores,
+against the plan's 360, and the whole CI run took 55 minutes on 8 cores against 30.
+
+On the schematic (the CI run of commit 7e13688) every row was met but the run at ff_hot and
+x = +0.5, which stopped, with an offset of -2.83 to +3.25 mV and 883 to 937 CPU-seconds a run.
 
 ## Using it
 
@@ -130,17 +135,17 @@ vertical centre line.
 | Cell | Size | Area | Wiring capacitance |
 |---|---|---|---|
 | sc_int1 | 147.1 x 127.5 um | 18766 um2 | 410 fF |
-| ota | 76.0 x 59.1 um | 4491 um2 | 291 fF |
+| ota | 76.0 x 59.1 um | 4491 um2 | 290 fF |
 
-The rows on the extracted core, from the clean-clone CI run of commit 3cdb748
+The rows on the extracted core, from the clean-clone CI run of commit 179a551
 (`signoff run signoff/core.toml`, SIGNOFF PASS):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB |
 | Phase margin, differential loop | 60 deg | 111 deg | 108 deg | 116 deg |
-| Phase margin, CMFB loop | 60 deg | 67 deg | 74 deg | 64 deg |
-| Input to reference charge weight, error | 0.2 % | 0.039 % | 0.147 % | 0.031 % |
+| Phase margin, CMFB loop | 60 deg | 68 deg | 74 deg | 65 deg |
+| Input to reference charge weight, error | 0.2 % | 0.038 % | 0.145 % | 0.031 % |
 
 DRC and LVS pass with no error on both cells, and the planted layout fault (one Ci- unit
 strapped to the Ci+ side) fails LVS of sc_int1 as it must.

@@ -2,7 +2,7 @@
 
 rico_dsm is a second-order, single-bit, discrete-time delta-sigma modulator on IHP SG13G2 for the
 diagnostics monitor of an optical transceiver. It runs at 1 MHz with an oversampling ratio of
-128, so its band is 3.9 kHz, and it draws about 1.2 uW. A passive switched-capacitor integrator
+128, so its band is 3.9 kHz, and it draws about 1.3 uW. A passive switched-capacitor integrator
 (Cs = 100 fF into Ci = 4 pF) is followed by one switched-capacitor integrator (Cs2 = 25 fF,
 Cf = 50 fF) around an inverter-based fully differential amplifier, a StrongARM comparator and a
 one-bit DAC on the input capacitor. rico_decim, a sinc3 decimator by 128, turns the bit stream
@@ -40,38 +40,37 @@ on the rising edge, as rico_decim does.
 
 ## Figures
 
-The transistor figures come from `signoff run signoff/modulator.toml` of commit 7e13688 in a
-clean clone (CI's script, 2545 s on 8 cores), on the schematic netlists. The model and decimator
-figures come from the same command on commit cc7c3c0, whose transistor circuit is the same and
-whose transistor runs gave the same figures.
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V,
-85 C, fast passives).
+The figures come from `signoff run signoff/modulator.toml` of commit 179a551 in a clean clone
+(CI's script, 3303 s for the whole CI run on 8 cores). sc_int1 and ota are simulated from their
+extracted layouts (view: extracted), the other cells from their schematics. The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0, 0.39, 0 | 0.20, 0.20, 0.39 | 0.20, 0.39, stopped | schematic |
-| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.16, 1.16, 1.16 uW | | | schematic |
-| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -2.83 to +3.25 mV | | | schematic |
-| Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 37.6 dB | schematic |
-| Phase margin, differential loop | 60 deg | 107 deg | 104 deg | 111 deg | schematic |
-| Phase margin, CMFB loop | 60 deg | 74 deg | 82 deg | 71 deg | schematic |
-| Power-down current | 100 nA | | | 39.5 nA | schematic |
-| Wake-up time from PD falling | 20 us | 9.2 us | 9.2 us | 9.2 us | schematic |
-| First 256-bit density after wake-up against the settled density | 1 %FS | 0.59 %FS | 0.59 %FS | 0.39 %FS | schematic |
-| SNDR in 3.9 kHz at -6 dBFS and 1007 Hz | 48 dB | 53.3 dB | 53.9 dB | 51.4 dB | model |
-| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0, 0.20, 0 %FS | 0.39, 0.20, 0.39 %FS | 0.20, 0.39, not measured | model and schematic |
+| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.20, 0.20, 0.39 | 0, 0.39, 0.20 | 0.59, stopped, stopped | extracted |
+| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.27, 1.27, 1.27 uW | | | extracted |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.50 to +3.77 mV, missed | | | extracted |
+| Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB | extracted |
+| Phase margin, differential loop | 60 deg | 111 deg | 108 deg | 116 deg | extracted |
+| Phase margin, CMFB loop | 60 deg | 68 deg | 74 deg | 65 deg | extracted |
+| Power-down current | 100 nA | | | 39.3 nA | extracted |
+| Wake-up time from PD falling | 20 us | 9.2 us | stopped | stopped | extracted |
+| First 256-bit density after wake-up against the settled density | 1 %FS | 0.20 %FS | stopped | stopped | extracted |
+| SNDR in 3.9 kHz at -6 dBFS and 1007 Hz | 48 dB | 53.2 dB | 53.9 dB | 51.2 dB | model |
+| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0.39, 0, 0.59 %FS | 0, 0.39, 0 %FS | 0.78, stopped, stopped | model and extracted |
 | Decimator testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | RTL |
 | Decimator setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 791 ns and 0.093 ns | | | routed |
 | Decimator routing violations | 0 | 0 | | | routed |
 
-The project's own rows hold as well: the input to reference charge weight error is 0.006,
-0.058 and 0.011 % (limit 0.2 %), gm/Id of the NMOS and PMOS input pairs is 26.0 and 30.0,
-33.4 and 39.1, 21.7 and 24.9 per volt (limit 20), and the first reference connects 9.21 cycles
-after PD falls at every corner (8 to 10). The stretch rows are missed: the offset against 2 mV
-and the SNDR against 54 dB at every corner. The run at ff_hot and x = +0.5 stopped
-in the simulator at 51 us, so that density and its model agreement are not measured. The
-power-down current at ff_hot splits into 22.5 nA from VDD, 15.9 nA from VCM and 1.1 nA into
-IBIAS.
+The project's own rows hold: the input to reference charge weight error is 0.038, 0.145 and
+0.031 % (limit 0.2 %), gm/Id of the NMOS and PMOS input pairs is 25.9 and 30.3, 33.3 and 39.4,
+21.6 and 25.0 per volt (limit 20), and the first reference connects 9.21 to 9.22 cycles after
+PD falls (8 to 10). Every ff_hot modulator run and the wake runs at ff_hot and ss_cold stopped
+in the simulator with 'timestep too small'; two of the ff_hot runs stopped again when rerun
+with half the step cap. The offset row is missed on the drawn core (it was met at -2.83 to
++3.25 mV on the schematic), model agreement is missed at two runs, and the stretch rows are
+missed. These items are listed in `signoff/pending`. The core's layout and its own rows are in
+the README (Core layout).
 
 The noise of the clocked circuit is an estimate, not a measurement: kT/C of Cs and Cs2 plus the
 amplifier's output noise from a .noise run between 100 kHz and 10 GHz, referred to the first

@@ -417,15 +417,38 @@ resistance of the bench and carried only the junctions of the two PMOS DAC switc
 6 fF of wiring, so its time constant was a few picoseconds against 1 ns edges. The charge deck
 of that stop was rerun at eight step ceilings from 3 to 7 ns: five of the eight stopped. With
 200 fF or 600 fF from VREFP and VREFN to ground, 16 runs at step ceilings from 3.5 to 10 ns all
-ran to their end, and the charge ratio stayed within 0.131 to 0.150 %. The stops of earlier
-sign-off runs, on the first step after a CLK edge with VREFP as the first free node, fit the
-same cause.
+ran to their end, and the charge ratio stayed within 0.131 to 0.150 %.
 
 The fix is reference decoupling on the macro: eight units of the dummy ring's bottom row, next
 to the DAC switches, now carry VREFP (four units, about 400 fF) and VREFN (four units) on their
 top plates, with their bottom plates on the VSS sheet (XCRP and XCRN in sc_int1). They cost no
 area and leave the array's surroundings unchanged. The DAC draws its charge from them and they
-recharge through the source resistance within a nanosecond.
+recharge through the source resistance within a nanosecond. With them, the charge deck of the
+drawn core ran to its end at all eight step ceilings from 3 to 7 ns.
+
+The decoupling did not stop the whole modulator from stopping. In the clean-clone CI run of
+commit 3cdb748, four of the nine 512-cycle runs stopped with 'timestep too small' and VREFP
+named: ff_hot at x = -0.5 at 153.000 us (on a rising CLK edge), ss_cold at -0.5 at 261.52 us,
+tt at +0.5 at 341.005 us and tt at 0 at 386.51 us. Every node was NaN at the stops analysed
+before (Simulation time of the whole modulator), so VREFP is the first node checked rather than
+the cause. The cause was not found. The modulator bench now runs a stopped deck once more with
+a 10 ns step cap in place of 20 ns and prints restarts and stopped_at_us. The ff_hot run above
+then ran to its end (density error 0.39 %FS, model difference 0.39 %FS, 1083 CPU-seconds for
+the second run). The second run changes only the step cap, but it costs a whole run again.
+
+## Offset of the drawn core
+
+The first sign-off run on the drawn core (CI of commit 3cdb748) read an offset of -1.4 to
++7.6 mV over 30 seeds, mean and 3 sigma, against -2.8 to +3.2 mV on the schematic. With no
+mismatch it read 3.08 mV against 0.17 mV, nearly all in the second integrator's error term.
+In the ota's fourth routing channel the P1 track ran beside AIP and the P2 track beside AIN, so
+AIP took 2.2 fF from P1 and AIN 2.1 fF from P2, while each had almost none from the other
+clock. The channel now holds the clock tracks lowest, then VBN, then AIP and AIN, and the
+offset with no mismatch is -0.28 mV. Over 30 seeds (CI of commit 179a551) it reads -4.50 to
++3.77 mV (mean -0.36 mV, sigma 1.38 mV) against a sigma of about 1.0 mV on the schematic, so
+the 4 mV row is missed. Why the spread grew on the drawn core was not found. In sc_int1 the largest unlike couplings are about 1 fF
+(IPP to VIN 1.6 fF against IPN to VIP 0.4 fF), against Cs of 100 fF, and its error term stays
+below 4 uV.
 
 ## Mirror fingers in the drawn ota
 
@@ -473,9 +496,11 @@ mirrored pairs, and the level-shift, restore and CMFB capacitors in mirrored pai
 
 Extraction adds 410 fF of wiring to sc_int1 and 291 fF to ota. Against the schematic, the CMFB
 loop's phase margin at ff_hot fell from 71.5 to 64.5 degrees, mostly from 44 fF of wiring on
-cmfb, and the charge weight error at ss_cold rose from 0.056 to 0.147 %, against the 0.2 % row.
+cmfb, and the charge weight error at ss_cold rose from 0.056 to 0.145 %, against the 0.2 % row
+(CI of commit 179a551: 65.1 degrees and 0.145 %).
 The paired nets match within 1.3 fF (V2P 21.3 and V2N 21.3 fF, GNP 33.5 and GNN 32.4 fF, AIP 21.8
-and AIN 20.5 fF, VIP 149.0 and VIN 147.1 fF).
+and AIN 20.5 fF before the channel 4 change, 19.7 and 17.9 fF after it, VIP 149.0 and VIN
+147.1 fF).
 
 ## Wake-up at -0.5 FS
 
