@@ -22,6 +22,7 @@ set pd_fall 2.3e-6
 set cycles 512
 set stop [expr {$pd_fall + 14e-6 + ($cycles + 1) * $period}]
 set power_from 20e-6
+set step_cap 20n
 set power_to [expr {$power_from + 480e-6}]
 
 # Write the deck for one step cap
@@ -51,7 +52,10 @@ rinn inn_s inn {rsrc}
 bibias vdd ibias i = {ibias} * (1 - exp(-max(v(vdd) - v(ibias), 0) / 0.05))
 
 * clock and power-down through the source impedance
-vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
+* The clock is a PWL with a point every 2 ns for 20 ns after each edge, so that the steps restart
+* through the phase edges and the decision window. A PULSE clock drops some edge breakpoints, and a solve across the
+* whole edge or a regenerating latch can then run away.
+vclk clk_s 0 pwl(0 0 {tedge} {vdd} {tedge + 2n} {vdd} {tedge + 4n} {vdd} {tedge + 6n} {vdd} {tedge + 8n} {vdd} {tedge + 10n} {vdd} {tedge + 12n} {vdd} {tedge + 14n} {vdd} {tedge + 16n} {vdd} {tedge + 18n} {vdd} {tedge + 20n} {vdd} {0.5 / fclk} {vdd} {0.5 / fclk + tedge} 0 {0.5 / fclk + tedge + 2n} 0 {0.5 / fclk + tedge + 4n} 0 {0.5 / fclk + tedge + 6n} 0 {0.5 / fclk + tedge + 8n} 0 {0.5 / fclk + tedge + 10n} 0 {0.5 / fclk + tedge + 12n} 0 {0.5 / fclk + tedge + 14n} 0 {0.5 / fclk + tedge + 16n} 0 {0.5 / fclk + tedge + 18n} 0 {0.5 / fclk + tedge + 20n} 0 {1 / fclk} 0) r=0
 vpd pd_s 0 pwl(0 {vdd} $pd_fall {vdd} [expr {$pd_fall + 1e-9}] 0)
 rclk clk_s clk {rsrc}
 rpd pd_s pd {rsrc}
@@ -77,35 +81,22 @@ wrdata [file join $folder bit.txt] v(bit)
     close $channel
 }
 
-# Run ngspice, once more with half the step cap after a stop
-# ngspice stops with 'timestep too small' in some runs, on a step just after a clock edge,
-# with a cause not found (design notes, Stops at a clock edge). The rerun changes only the
-# step cap, and the bench prints how many runs it took.
+# Run ngspice once; a stopped run is a failure, never rerun
 set deck [file join $folder modulator.sp]
 set log [file join $folder modulator.log]
-set restarts 0
-set stopped_at {}
-foreach step {20n 10n} {
-    write_deck $deck $step
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-        if {$step eq "20n" && [regexp {(?i)timestep too small; time = ([0-9.eE+-]+)} $text -> stop_time]} {
-            puts "modulator: ngspice stopped at [format %.3f [expr {$stop_time * 1e6}]] us with a $step step cap, running again with half of it"
-            file rename -force $log [file join $folder modulator_stopped.log]
-            incr restarts
-            set stopped_at [expr {$stop_time * 1e6}]
-            continue
-        }
-        puts stderr "modulator: ngspice failed: $message"
-        exit 1
-    }
-    break
-}
+write_deck $deck $step_cap
+set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
 set channel [open $log r]
 set text [read $channel]
 close $channel
+if {[regexp {(?i)timestep too small; time = ([0-9.eE+-]+)} $text -> stop_time]} {
+    puts stderr "modulator: ngspice stopped at [format %.3f [expr {$stop_time * 1e6}]] us with 'timestep too small', see $log"
+    exit 1
+}
+if {$failed} {
+    puts stderr "modulator: ngspice failed: $message"
+    exit 1
+}
 # A transient fallback for the operating point can leave latches undecided, so it counts as a failure
 foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)transient op started} {(?i)simulation\(s\) aborted}} {
     if {[regexp $pattern $text line]} {
@@ -161,10 +152,6 @@ foreach {source volts} [list vdd $vdd vrefp $env(SIGNOFF_VREFP) vrefn $env(SIGNO
 puts [format "rdy_us = %.3f" [expr {$t_rdy * 1e6}]]
 puts [format "density = %.5f" $density]
 puts "cpu_s = $effort(cpu)"
-puts "restarts = $restarts"
-if {$stopped_at ne ""} {
-    puts [format "stopped_at_us = %.3f" $stopped_at]
-}
 puts [format "iterations_per_point = %.2f" [expr {double($effort(iterations)) / $points}]]
 puts [format "rejected_pct = %.1f" [expr {100.0 * $effort(rejected) / $points}]]
 puts [format "points_per_cycle = %.0f" [expr {$points * $period / $stop}]]

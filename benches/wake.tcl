@@ -36,10 +36,17 @@ for {set time [expr {ceil($pd_fall / $period) * $period + 0.9 * $period}]} {$tim
     lappend tail [trace::at $tail_trace $time]
     lappend common_mode [trace::at $cm_trace $time]
 }
-set wake_time [wake::time $pd_fall $first_decision $times $tail $common_mode 256 0.05 0.020]
+set wake_time [wake::time $pd_fall $first_decision $times $tail $common_mode 128 0.05 0.020]
 
-# Bits from the first decision: 256 against the 512 that follow
-set bits [trace::bits [trace::read [file join $folder bit.txt]] [expr {$first_cycle + 0.9 * $period}] $period 768 $threshold]
+# Input in full scales, from the deck's own trace
+set full_scale [expr {$env(SIGNOFF_VREFP) - $env(SIGNOFF_VREFN)}]
+set xin [expr {[trace::at [trace::read [file join $folder input.txt]] $first_cycle] / $full_scale}]
 
+# First 256 bits against the settled density (1 + x)/2
+# The loop's own static error is held by the 512-cycle modulator runs, so the wake run stops
+# after its first 256 decisions.
+set bits [trace::bits [trace::read [file join $folder bit.txt]] [expr {$first_cycle + 0.9 * $period}] $period 256 $threshold]
+
+puts [format "xin = %.4f" $xin]
 puts [format "t_wake_us = %.3f" [expr {$wake_time * 1e6}]]
-puts [format "density_step_pct = %.4f" [expr {100 * [wake::density_step $bits 256 512]}]]
+puts [format "density_step_pct = %.4f" [trace::density_error [trace::density $bits] $xin]]

@@ -225,3 +225,83 @@ its failing runs. Their figures are in the design notes.
        capacitor's 80 MOhm equivalent across the tie.
      - amp bench prints vgn_v and itail_ua.
      - yes
+
+The review of the drawn core and the whole macro (rows 21 to 29) read the netlists, the
+extracted netlists, the layout and the model, and repeated the failing runs with the
+simulator's own diagnostics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 21
+     - Runs stopped with 'timestep too small' because one Newton solve ran away and ngspice
+       retried from the failed iterate. A PULSE clock that dropped the breakpoint at the end
+       of a rise, or a latch regenerating inside a long step, started it.
+     - serious
+     - Every bench drives CLK from a PWL source with points every 2 ns for 20 ns after each
+       edge. No bench reruns a stopped run.
+     - every bench at every corner, and the crossings, run to their end; the 4 us
+       reproduction is kept in the design notes.
+     - yes
+   * - 22
+     - The drawn wiring of the restore nodes and inner plates weighs the amplifier's mismatch
+       1.66 times more at the input, so the offset misses 4 mV.
+     - serious
+     - Restore switches beside the level-shift capacitors, short inner-plate straps, drawn
+       loads in the schematics.
+     - offset bench, 30 seeds on the drawn core; 1 mV sensitivity runs.
+     - no
+   * - 23
+     - The SR latch sat on the StrongARM outputs, so the comparator had 3 to 4 mV of
+       hysteresis.
+     - serious
+     - Equal inverters between each StrongARM output and a NOR latch.
+     - comparator bench at every corner, row comparator_resolution.
+     - yes
+   * - 24
+     - The model referred the amplifier's whole output noise to the input and left out the
+       flicker and restore noise.
+     - moderate
+     - Sampled term from .noise at the amplifier input, plus the in-band low-frequency term.
+     - model bench prints each noise term.
+     - no
+   * - 25
+     - On a fresh clone `make typ` found no layout, a missing PDK_ROOT gave a bare error, and
+       the FFT reader took 0x10 as 16.
+     - moderate
+     - Every simulating target depends on the layout, make names a missing PDK_ROOT or
+       FLOW_HOME, and the readers reject anything that is not a decimal number.
+     - `make test` known-answer cases for hex, NaN and Inf inputs.
+     - yes
+   * - 26
+     - The sign-off run cost about 330 CPU-minutes, too much for a 2-core machine.
+     - serious
+     - No reruns, a shorter wake bench, offset and model block runs on PWL phases.
+     - CI prints each part's time and the CPU-seconds of the sign-off runs.
+     - yes, budget not met
+   * - 27
+     - The decimator's constraints put BIT 200 ns after the edge, not 500 to 750 ns.
+     - minor
+     - Constrain with the macro's pin timing.
+     - decim_flow.
+     - no
+   * - 28
+     - The model starts and decides differently from the circuit.
+     - minor
+     - Model the first decisions and the comparator as built.
+     - model_agreement at every corner and input.
+     - no
+   * - 29
+     - Pairs of high-impedance nets are wired unevenly, which shifts the offset with no
+       mismatch.
+     - minor
+     - Route the pairs alike.
+     - offset with no mismatch on the drawn core.
+     - no

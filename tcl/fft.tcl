@@ -16,14 +16,22 @@ proc fft::read_values {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set values [regexp -all -inline {\S+} $text]
+
+    # Accept plain finite decimals only, because Tcl would also read 0x10 (16), 010 (8), Inf and NaN as numbers
+    set number {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set values {}
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        foreach value [regexp -all -inline {\S+} $line] {
+            if {![regexp $number $value] || abs(double($value)) > 1.7976931348623157e308} {
+                error "fft: sample file $path:$row holds '$value', which is not a decimal number"
+            }
+            lappend values $value
+        }
+    }
     if {[llength $values] == 0} {
         error "fft: sample file $path is empty"
-    }
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "fft: sample file $path holds '$value', which is not a number"
-        }
     }
     return $values
 }

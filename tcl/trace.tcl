@@ -10,16 +10,24 @@ proc trace::read {path} {
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+
+    # Accept plain finite decimals only, because Tcl would also read 0x10 (16), 010 (8), Inf and NaN as numbers
+    set number {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set times {}
     set values {}
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set row 0
     foreach line [split $text \n] {
+        incr row
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} continue
-        if {[llength $fields] != 2
-                || ![regexp $number [lindex $fields 0]]
-                || ![regexp $number [lindex $fields 1]]} {
-            error "trace file $path has a line that is not two numbers: '$line'"
+        set valid [expr {[llength $fields] == 2}]
+        foreach field $fields {
+            if {![regexp $number $field] || abs(double($field)) > 1.7976931348623157e308} {
+                set valid 0
+            }
+        }
+        if {!$valid} {
+            error "trace file $path:$row is not two decimal numbers: '[string trim $line]'"
         }
         lappend times [lindex $fields 0]
         lappend values [lindex $fields 1]

@@ -1,4 +1,4 @@
-# Wake-up time and the density step after wake-up
+# Wake-up time
 
 source [file join [file dirname [info script]] trace.tcl]
 
@@ -46,14 +46,4 @@ proc wake::time {pd_fall first_decision times tail common_mode settle_count tail
     set cm_done [wake::last_outside $times $common_mode $cm_settled $cm_band]
     set done [expr {max($first_decision, $tail_done, $cm_done)}]
     return [expr {$done - $pd_fall}]
-}
-
-# Density step: the first window of bits against the settled density of the bits that follow
-proc wake::density_step {bits first settled} {
-    if {[llength $bits] < $first + $settled} {
-        error "wake: [llength $bits] bits, [expr {$first + $settled}] needed"
-    }
-    set early [trace::density [lrange $bits 0 [expr {$first - 1}]]]
-    set late [trace::density [lrange $bits $first [expr {$first + $settled - 1}]]]
-    return [expr {abs($early - $late)}]
 }

@@ -137,12 +137,20 @@ check known_tone_bin {fft::sndr $bits -tone_bin 66} $loop 1e-9
 # A stream stuck at one level holds no tone and reads the floor
 check stuck_stream {fft::sndr [lrepeat 4096 1]} -100.0 1e-12
 
-# Inputs that must fail
+# Read sample files, then inputs that must fail
+puts "running: sample files and bad inputs"
 check read_sixteen {llength [fft::read_values [file join $cases fft_sixteen.txt]]} 16
+check read_wrdata_forms {fft::read_values [file join $cases fft_wrdata.txt]} {1.23456789e-06 -4.0e+00 0.5 12}
 check_error missing_file {fft::read_values [file join $cases no_such_stream.txt]} {*missing*}
-check_error garbled_file {fft::read_values [file join $cases fft_garbled.txt]} {*not a number*}
+check_error garbled_file {fft::read_values [file join $cases fft_garbled.txt]} {*fft_garbled.txt:6 holds '0x'*}
 check_error empty_file {fft::read_values [file join $cases empty.txt]} {*empty*}
 check_error three_values {fft::sndr [fft::read_values [file join $cases fft_three.txt]]} {*not a power of two*}
+check_error hex_value {fft::read_values [file join $cases fft_hex.txt]} {*fft_hex.txt:3 holds '0x10', which is not a decimal number}
+check_error nan_value {fft::read_values [file join $cases fft_nan.txt]} {*fft_nan.txt:4 holds 'NaN', which is not a decimal number}
+check_error inf_value {fft::read_values [file join $cases fft_inf.txt]} {*fft_inf.txt:2 holds 'Inf', which is not a decimal number}
+check_error minus_inf_value {fft::read_values [file join $cases fft_minus_inf.txt]} {*fft_minus_inf.txt:5 holds '-inf'*}
+check_error octal_value {fft::read_values [file join $cases fft_octal.txt]} {*fft_octal.txt:3 holds '010'*}
+check_error overflow_value {fft::read_values [file join $cases fft_overflow.txt]} {*fft_overflow.txt:2 holds '1e999'*}
 check_error no_values {fft::sndr {}} {*no samples*}
 check_error not_power_of_two {fft::sndr [lrepeat 5000 1.0]} {*not a power of two*}
 check_error garbled_value {fft::sndr [lreplace [lrange $signs 0 4095] 7 7 1,0]} {*not a number*}

@@ -10,11 +10,16 @@ source [file join $here harness.tcl]
 set cases [file join $here cases]
 
 # Read traces
+puts "running: trace files"
 check trace_reads_points {llength [lindex [trace::read [file join $cases ramp.txt]] 0]} 3
 check trace_interpolates {trace::at [trace::read [file join $cases ramp.txt]] 0.5e-6} 0.6 1e-12
 check_error trace_missing_file {trace::read [file join $cases no_such_trace.txt]} {*missing*}
-check_error trace_garbled_line {trace::read [file join $cases garbled.txt]} {*not two numbers*}
-check_error trace_two_vectors {trace::read [file join $cases two_vectors.txt]} {*not two numbers*}
+check trace_wrdata_forms {trace::read [file join $cases trace_wrdata.txt]} {{0.000000000000000e+00 1.23456789e-06 2e-06} {-4.0e+00 0.5 12}}
+check_error trace_garbled_line {trace::read [file join $cases garbled.txt]} {*garbled.txt:2 is not two decimal numbers*}
+check_error trace_two_vectors {trace::read [file join $cases two_vectors.txt]} {*two_vectors.txt:1 is not two decimal numbers*}
+check_error trace_hex {trace::read [file join $cases trace_hex.txt]} {*trace_hex.txt:2 is not two decimal numbers*0x10*}
+check_error trace_nan {trace::read [file join $cases trace_nan.txt]} {*trace_nan.txt:3 is not two decimal numbers*nan*}
+check_error trace_inf {trace::read [file join $cases trace_inf.txt]} {*trace_inf.txt:3 is not two decimal numbers*inf*}
 check_error trace_empty {trace::read [file join $cases empty.txt]} {*fewer than two*}
 check_error trace_outside {trace::at [trace::read [file join $cases ramp.txt]] 3e-6} {*outside*}
 
@@ -101,11 +106,5 @@ check_error wake_short_record {wake::time 2e-6 5e-6 [lrange $times 0 99] $tail $
 set relapse $common_mode
 lset relapse 400 0.65
 check wake_relapse {wake::time 2e-6 9e-6 $times $tail $relapse 100 0.05 0.02} 398e-6 1e-12
-
-# Density step between the first window and the settled one
-set bits [concat [lrepeat 128 1 0] [lrepeat 256 1 1 1 0]]
-check step_known {wake::density_step $bits 256 1024} 0.25 1e-12
-check step_zero {wake::density_step [lrepeat 640 1 0] 256 1024} 0.0 1e-12
-check_error step_short {wake::density_step [lrepeat 10 1] 256 1024} {*needed*}
 
 report "measurement tests"

@@ -71,17 +71,28 @@ C {lab_pin.sym} 20 190 0 0 {name=l41 lab=tail}
 C {lab_pin.sym} -20 220 0 0 {name=l42 lab=CKC}
 C {lab_pin.sym} 20 250 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 220 0 0 {name=l44 lab=VSS}
-T {SR latch on the precharged outputs, holds through reset} 360 -220 0 0 0.3 0.3 {}
-C {nand2.sym} 400 -150 0 0 {name=x5}
-C {lab_pin.sym} 360 -160 0 0 {name=l63 lab=outn}
-C {lab_pin.sym} 360 -140 0 0 {name=l64 lab=qb}
-C {lab_pin.sym} 440 -150 0 0 {name=l65 lab=q}
+T {Equal inverters give each StrongARM output one gate load whatever bit the latch stores, to avoid hysteresis} 360 -480 0 0 0.2 0.2 {}
+C {inv.sym} 400 -380 0 0 {name=x1}
+C {lab_pin.sym} 360 -380 0 0 {name=l87 lab=outn}
+C {lab_pin.sym} 440 -380 0 0 {name=l88 lab=set}
+C {lab_pin.sym} 400 -410 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 400 -350 0 0 {name=l90 lab=VSS}
+C {inv.sym} 400 -280 0 0 {name=x2}
+C {lab_pin.sym} 360 -280 0 0 {name=l91 lab=outp}
+C {lab_pin.sym} 440 -280 0 0 {name=l92 lab=clear}
+C {lab_pin.sym} 400 -310 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 400 -250 0 0 {name=l94 lab=VSS}
+T {NOR SR latch, holds through reset} 360 -220 0 0 0.3 0.3 {}
+C {nor2.sym} 400 -150 0 0 {name=x5}
+C {lab_pin.sym} 360 -160 0 0 {name=l63 lab=set}
+C {lab_pin.sym} 360 -140 0 0 {name=l64 lab=q}
+C {lab_pin.sym} 440 -150 0 0 {name=l65 lab=qb}
 C {lab_pin.sym} 400 -180 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 400 -120 0 0 {name=l67 lab=VSS}
-C {nand2.sym} 400 -50 0 0 {name=x6}
-C {lab_pin.sym} 360 -60 0 0 {name=l68 lab=outp}
-C {lab_pin.sym} 360 -40 0 0 {name=l69 lab=q}
-C {lab_pin.sym} 440 -50 0 0 {name=l70 lab=qb}
+C {nor2.sym} 400 -50 0 0 {name=x6}
+C {lab_pin.sym} 360 -60 0 0 {name=l68 lab=clear}
+C {lab_pin.sym} 360 -40 0 0 {name=l69 lab=qb}
+C {lab_pin.sym} 440 -50 0 0 {name=l70 lab=q}
 C {lab_pin.sym} 400 -80 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 400 -20 0 0 {name=l72 lab=VSS}
 T {HOLD forces D = DB = 0} 560 -220 0 0 0.3 0.3 {}

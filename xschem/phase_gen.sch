@@ -55,7 +55,7 @@ C {lab_pin.sym} 160 -100 0 0 {name=l25 lab=P1EB}
 C {lab_pin.sym} 240 -100 0 0 {name=l26 lab=P1E}
 C {lab_pin.sym} 200 -130 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 200 -70 0 0 {name=l28 lab=VSS}
-T {Slow pair. The long PMOS sets the early lead and most of the gap. The NMOS stays at 0.13 um because a long NMOS leaks more.} 400 -180 0 0 0.2 0.2 {}
+T {Slow pair. The long PMOS sets the early lead and most of the gap. The NMOS stays at 0.13 um because a long NMOS leaks more. The P1 pull-up is 4.5 um to keep 5 ns of non-overlap at ff, 1.32 V, -40 C.} 400 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M1 l=3.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 380 -100 0 0 {name=l30 lab=P1E}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 620 -130 0 0 {name=l33 lab=P1B}
 C {lab_pin.sym} 580 -100 0 0 {name=l34 lab=P1E}
 C {lab_pin.sym} 620 -70 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 -100 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M3 l=3.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M3 l=4.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 780 -100 0 0 {name=l38 lab=P1B}
 C {lab_pin.sym} 820 -70 0 0 {name=l39 lab=P1}

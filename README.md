@@ -75,16 +75,19 @@ ota are simulated from their extracted layouts, the other cells from their schem
 | Decimator testbench failures, unknown outputs after reset | 0 | 0, 0 | | |
 | Decimator setup and hold slack, routing violations | 0 ns, 0 | 791 ns, 0.093 ns, 0 | | |
 
-On the drawn core ngspice stops with 'timestep too small' far more often than on the
-schematic. Every ff_hot modulator run stopped once; the bench reruns a stopped run with half the
-step cap, and two of the three stopped again. The wake runs at ff_hot and ss_cold stopped too.
-The cause was not found (design notes, Reference decoupling). The offset spread grew on the
-drawn core, and the 4 mV row is missed at -4.50 mV. Model agreement is missed at two runs (3 and
-4 bits of 512 against 2.56). These rows, the offset stretch of 2 mV and the SNDR stretch of 54 dB are
-listed in `signoff/pending`, which CI prints. The planted faults (the loop released one cycle
-after PD falls, the DAC's sense reversed, valid raised on the second word) are each caught by
-their row. A 512-cycle run takes 1059 to 1194 CPU-seconds with eight runs sharing eight cores,
-against the plan's 360, and the whole CI run took 55 minutes on 8 cores against 30.
+The table above is from the circuit of commit 179a551. In that run every ff_hot modulator run
+and the wake runs at ff_hot and ss_cold stopped with 'timestep too small', and the bench reran
+a stopped run with half the step cap. The cause was found since: one Newton solve runs away and
+ngspice retries from the failed iterate (design notes, Why runs stop). Every bench now drives
+CLK from a PWL source with a point every 2 ns for 20 ns after each edge, and no bench reruns a
+stopped run. The comparator now drives its SR latch through equal inverters, and its own bench
+decides +-1 mV correctly after either previous decision at every corner (smallest input decided
+after an opposite decision 0.25 mV, `signoff sim signoff/modulator.toml comparator` on the
+circuit of this change). The offset spread grew on the drawn core, and the 4 mV row is missed at
+-4.50 mV. The rows still missed, the offset stretch of 2 mV, the SNDR stretch of 54 dB and the
+simulation cost are listed in `signoff/pending`, which CI prints together with the CPU-seconds
+of the sign-off runs. The planted faults (the loop released one cycle after PD falls, the DAC's
+sense reversed, valid raised on the second word) are each caught by their row.
 
 On the schematic (the CI run of commit 7e13688) every row was met but the run at ff_hot and
 x = +0.5, which stopped, with an offset of -2.83 to +3.25 mV and 883 to 937 CPU-seconds a run.
@@ -95,7 +98,9 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with the kit's OSD
 Netgen, KLayout, Tcl, make, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`. The plots of
 the datasheet need Python with NumPy and Matplotlib, and the layout plot the klayout module. Sign-off uses `signoff`, the sign-off command installed on the project's machines. It
 is a tool the project needs, not part of it, and only a run whose last line reads SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that every miss is on the list in `signoff/pending`.
+is signed off; SIGNOFF OPEN means that every miss is on the list in `signoff/pending`. Every
+target that simulates also draws the core first, and make stops at once with one line if
+`PDK_ROOT` (or `FLOW_HOME` for `make decim`) is not set.
 
 | Command | What it does |
 |---|---|

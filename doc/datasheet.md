@@ -67,7 +67,8 @@ The project's own rows hold: the input to reference charge weight error is 0.038
 21.6 and 25.0 per volt (limit 20), and the first reference connects 9.21 to 9.22 cycles after
 PD falls (8 to 10). Every ff_hot modulator run and the wake runs at ff_hot and ss_cold stopped
 in the simulator with 'timestep too small'; two of the ff_hot runs stopped again when rerun
-with half the step cap. The offset row is missed on the drawn core (it was met at -2.83 to
+with half the step cap. The benches now drive a paced PWL clock and never rerun a run (design
+notes, Why runs stop), and these figures have not been regenerated since. The offset row is missed on the drawn core (it was met at -2.83 to
 +3.25 mV on the schematic), model agreement is missed at two runs, and the stretch rows are
 missed. These items are listed in `signoff/pending`. The core's layout and its own rows are in
 the README (Core layout).

@@ -431,8 +431,8 @@ commit 3cdb748, four of the nine 512-cycle runs stopped with 'timestep too small
 named: ff_hot at x = -0.5 at 153.000 us (on a rising CLK edge), ss_cold at -0.5 at 261.52 us,
 tt at +0.5 at 341.005 us and tt at 0 at 386.51 us. Every node was NaN at the stops analysed
 before (Simulation time of the whole modulator), so VREFP is the first node checked rather than
-the cause. The cause was not found. The modulator bench now runs a stopped deck once more with
-a 10 ns step cap in place of 20 ns and prints restarts and stopped_at_us. The ff_hot run above
+the cause. The cause was not found then. The modulator bench then ran a stopped deck once more with
+a 10 ns step cap in place of 20 ns (removed since, see Why runs stop). The ff_hot run above
 then ran to its end (density error 0.39 %FS, model difference 0.39 %FS, 1083 CPU-seconds for
 the second run). The second run changes only the step cap, but it costs a whole run again.
 
@@ -520,3 +520,80 @@ the end of the record, at which the amplifier's NMOS tail current lies outside 5
 value or its output common mode outside 20 mV. The park switches hold the outputs on VCM during
 the hold, so the first entry into the band says nothing about the CMFB; a relapse after it is
 caught by the search to the end.
+
+## Why runs stop
+
+The 'timestep too small' stops of the drawn core are numerical, not a bad circuit state.
+ngspice-45 retries a failed timestep from the last failed Newton iterate instead of the last
+accepted solution, and the kit's PSP103 model has no Newton limiting, so one solve that runs away
+poisons every smaller retry and the run ends with every node NaN. VREFP is only the first node
+that ngspice names. Two things start the runaway:
+
+- A PULSE clock sets no breakpoint at the end of about a third of its rising edges, because the
+  edge is reached a few ulps early and the breakpoint is dropped as too close. The next step is
+  then 1 to 2 ns of backward Euler across the whole edge (the ff_hot stops at 41.000 and
+  58.000 us).
+- A comparator decision near balance, about 8.5 ns after a CLK fall, falls inside a step much
+  longer than the latch's regeneration time constant (the stops at 100.508 and 73.508 us).
+
+The smallest reproduction is the ff_hot deck at x = 0 with a 10 ns step cap, cut to 4 us. Run
+by hand from the deck of the sign-off bench, it stops at 3.0003 us after 4.0 CPU-seconds and 428
+accepted timepoints. With the paced clock below, the same deck runs to its end in 5.9
+CPU-seconds.
+
+Every bench therefore drives CLK from a PWL source with the same 1 ns corners, repeated with
+r=0, and with collinear points every 2 ns for 20 ns after each edge. ngspice takes each point as
+a breakpoint, so the step restarts through the phase edges and the decision window. Points only
+after the falling edges were tried first, and the logic bench's second run (PD falling while CLK
+is high) then stopped at 9.0003 us, 0.3 ns into a rising edge, at tt. With points after both
+edges both runs pass at every corner and at the four crossings. On a 60 us deck of the whole
+modulator at tt the paced clock costs 74480 Newton iterations against 70907 with the PULSE
+clock (5 % more). No bench reruns a stopped run, and a stop fails its bench.
+
+## Comparator latch buffers
+
+The netlist had no inverters between the StrongARM and its NAND latch, although the notes above
+said so, and the latch then loaded each output by a different amount for each stored bit
+(3 to 4 mV of hysteresis). Each output now drives its own inverter, and the two inverters set a
+NOR latch, which keeps D high when V2P > V2N and D = DB = 0 while HOLD is high. The comparator
+bench decides +-1 mV and +-3 mV correctly after a decision of either sign at every corner, and
+the smallest input decided correctly after an opposite 20 mV decision is 0.25 mV, the smallest
+step tried (the old latch failed every opposite step up to 3 mV). A 20 mV decision takes 1.21,
+1.65 and 0.98 ns from CKC rising at tt, ss_cold and ff_hot, well before the DAC selects switch.
+The latch's high node now sits on two off NMOS in parallel, so the power-down current at ff_hot
+rose from 39.3 to 46.6 nA (pd bench). The four devices bring rico_dsm to 239.
+
+## Tolerance and cost
+
+A looser tolerance may be used only where the charge bench, the integrator steps and the
+offset with no mismatch agree with reltol = 1e-4 within a tenth of their margins. The attempts,
+each on the circuit of this change:
+
+1. The paced clock removed the second run that the modulator bench made after a stop, which
+   cost a whole run, at 5 % more iterations a run.
+2. reltol = 1e-3 saved 29 % of the Newton iterations on a 60 us deck at tt (51106 against
+   72416). The charge bench agreed: ratio error 0.0348, 0.1401 and 0.0265 % against 0.0391,
+   0.1432 and 0.0302 % at tt, ss_cold and ff_hot, Vi steps within 1 uV and V2 steps within
+   10 uV. The wake counter did not. In the release bench the loop was released 10.22 cycles after
+   PD fell at tt and 2.21 cycles at ff_hot, against 9.22 and 9.21 at 1e-4, and the wake bench saw
+   RDY 3.7 us after PD at tt and 1.7 us at ff_hot. The counter's master-slave stages are not
+   resolved at that tolerance, so every deck that holds wake_ctrl stays at reltol = 1e-4.
+   trtol = 20 stopped the 60 us deck at 26.006 us.
+3. The wake bench ends after the hold and 256 decisions (275 us instead of 785 us), and judges
+   the first 256 bits against the settled density (1 + x)/2. The 512-cycle modulator runs hold the
+   loop's own density error at every corner.
+
+The modulator runs still cost about 1000 CPU-seconds each, with 239 devices and about 300
+timepoints a cycle, so the whole sign-off run stays above the plan's 150 CPU-minutes and is
+listed.
+
+## Crossings with the paced clock
+
+The 4.5 um P1 pull-up of phase_gen is back, since the stops that led to its removal came from the
+PULSE clock. The logic, release and comparator benches were run at the four crossings of
+benches/crossing_corners.toml with the paced clock and the buffered latch (`signoff sim` on the
+circuit of this change). At ff, 1.32 V, -40 C the non-overlap is 5.75 ns (P1 to P2) and
+6.04 ns (P2 to P1) against 5 ns, where it was 4.92 ns with the 3.5 um pull-up. The hold is 8.30
+cycles and the first reference connection comes 9.21 to 9.22 cycles after PD falls at every
+crossing, and the comparator decides 0.25 mV after an opposite decision at each of them. No run
+stopped. The amp and charge benches were not run at the crossings in this change.
