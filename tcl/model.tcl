@@ -84,13 +84,14 @@ proc model::loop_deck {corner step} {
 * supplies, references and the input through the source impedance
 * The input steps in phase 2, so that every phase 1 samples a settled level.
 [model::supplies]
-vinp inp_s 0 pulse({vcm - ustep / 2} {vcm + ustep / 2} {2.75 / fclk} {tedge} {tedge} {4 / fclk - tedge} {8 / fclk})
-vinn inn_s 0 pulse({vcm + ustep / 2} {vcm - ustep / 2} {2.75 / fclk} {tedge} {tedge} {4 / fclk - tedge} {8 / fclk})
+vinp inp_s 0 pwl(0 {vcm - ustep / 2} {2.75 / fclk} {vcm - ustep / 2} {2.75 / fclk + tedge} {vcm + ustep / 2} {6.75 / fclk} {vcm + ustep / 2} {6.75 / fclk + tedge} {vcm - ustep / 2} {10.75 / fclk} {vcm - ustep / 2}) r={2.75 / fclk}
+vinn inn_s 0 pwl(0 {vcm + ustep / 2} {2.75 / fclk} {vcm + ustep / 2} {2.75 / fclk + tedge} {vcm - ustep / 2} {6.75 / fclk} {vcm - ustep / 2} {6.75 / fclk + tedge} {vcm + ustep / 2} {10.75 / fclk} {vcm + ustep / 2}) r={2.75 / fclk}
 rinp inp_s inp {rsrc}
 rinn inn_s inn {rsrc}
 
 * clock, run and hold, held for one cycle
-vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
+* PWL clock, paced every 2 ns after each edge, since a PULSE clock drops some edge breakpoints
+vclk clk_s 0 pwl(0 0 {tedge} {vdd} {tedge + 2n} {vdd} {tedge + 4n} {vdd} {tedge + 6n} {vdd} {tedge + 8n} {vdd} {tedge + 10n} {vdd} {tedge + 12n} {vdd} {tedge + 14n} {vdd} {tedge + 16n} {vdd} {tedge + 18n} {vdd} {tedge + 20n} {vdd} {0.5 / fclk} {vdd} {0.5 / fclk + tedge} 0 {0.5 / fclk + tedge + 2n} 0 {0.5 / fclk + tedge + 4n} 0 {0.5 / fclk + tedge + 6n} 0 {0.5 / fclk + tedge + 8n} 0 {0.5 / fclk + tedge + 10n} 0 {0.5 / fclk + tedge + 12n} 0 {0.5 / fclk + tedge + 14n} 0 {0.5 / fclk + tedge + 16n} 0 {0.5 / fclk + tedge + 18n} 0 {0.5 / fclk + tedge + 20n} 0 {1 / fclk} 0) r=0
 vrun run_s 0 pwl(0 0 {1 / fclk} 0 {1 / fclk + tedge} {vdd})
 vhold hold_s 0 pwl(0 {vdd} {1 / fclk} {vdd} {1 / fclk + tedge} 0)
 rclk clk_s clk {rsrc}
@@ -98,8 +99,8 @@ rrun run_s run {rsrc}
 rhold hold_s hold {rsrc}
 
 * forced bit pattern 1100, changing in phase 1
-vd d_s 0 pulse(0 {vdd} {1.25 / fclk} {tedge} {tedge} {2 / fclk - tedge} {4 / fclk})
-vdb db_s 0 pulse({vdd} 0 {1.25 / fclk} {tedge} {tedge} {2 / fclk - tedge} {4 / fclk})
+vd d_s 0 pwl(0 0 {1.25 / fclk} 0 {1.25 / fclk + tedge} {vdd} {3.25 / fclk} {vdd} {3.25 / fclk + tedge} 0 {5.25 / fclk} 0) r={1.25 / fclk}
+vdb db_s 0 pwl(0 {vdd} {1.25 / fclk} {vdd} {1.25 / fclk + tedge} 0 {3.25 / fclk} 0 {3.25 / fclk + tedge} {vdd} {5.25 / fclk} {vdd}) r={1.25 / fclk}
 rd d_s d {rsrc}
 rdb db_s db {rsrc}
 

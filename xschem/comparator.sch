@@ -114,3 +114,10 @@ C {lab_pin.sym} 560 -40 0 0 {name=l79 lab=HOLD}
 C {lab_pin.sym} 640 -50 0 0 {name=l80 lab=DB}
 C {lab_pin.sym} 600 -80 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 600 -20 0 0 {name=l82 lab=VSS}
+T {20 fF MIM on each StrongARM output. It slows the regeneration to a rate the simulator's steps can follow, since a latch that flips inside one long step stops ngspice, and the decision still ends well before the DAC selects switch.} 360 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CRP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 270 0 0 {name=l90 lab=outp}
+C {lab_pin.sym} 400 330 0 0 {name=l91 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=CRN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 270 0 0 {name=l92 lab=outn}
+C {lab_pin.sym} 500 330 0 0 {name=l93 lab=VSS}

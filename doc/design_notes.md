@@ -550,6 +550,11 @@ edges both runs pass at every corner and at the four crossings. On a 60 us deck 
 modulator at tt the paced clock costs 74480 Newton iterations against 70907 with the PULSE
 clock (5 % more). No bench reruns a stopped run, and a stop fails its bench.
 
+One stop is left. The wake run at ff_hot, with the paced clock and the comparator's 20 fF
+regeneration load, stops at 34.000 us, on the first step after the breakpoint at the start of a
+rising CLK edge (wake bench of this change). The step there is already short, so pacing alone
+does not reach it. The wake rows at ff_hot stay listed until it is cured.
+
 ## Comparator latch buffers
 
 The netlist had no inverters between the StrongARM and its NAND latch, although the notes above
@@ -562,6 +567,14 @@ step tried (the old latch failed every opposite step up to 3 mV). A 20 mV decisi
 1.65 and 0.98 ns from CKC rising at tt, ss_cold and ff_hot, well before the DAC selects switch.
 The latch's high node now sits on two off NMOS in parallel, so the power-down current at ff_hot
 rose from 39.3 to 46.6 nA (pd bench). The four devices bring rico_dsm to 239.
+
+With the buffered latch and the paced clock, the ff_hot modulator run at x = 0 still stopped at
+78.5096 us, 9.6 ns after a CLK fall, inside a decision. The regeneration of the StrongARM was
+then faster than the steps could follow. A 20 fF MIM capacitor on each StrongARM output slows it,
+and a 20 mV decision then takes 2.11, 3.13 and 1.71 ns from CKC rising at tt, ss_cold and ff_hot
+(1 mV: 2.72, 4.46 and 2.26 ns), still well before the DAC selects switch about 15 ns after CKC.
+The comparator and logic benches give the same decisions and phase timing as without the
+capacitors.
 
 ## Tolerance and cost
 
