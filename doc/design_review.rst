@@ -249,7 +249,7 @@ simulator's own diagnostics.
        edge. No bench reruns a stopped run.
      - every bench at every corner, and the crossings, run to their end; the 4 us
        reproduction is kept in the design notes.
-     - yes
+     - in part, the ff_hot wake run still stops
    * - 22
      - The drawn wiring of the restore nodes and inner plates weighs the amplifier's mismatch
        1.66 times more at the input, so the offset misses 4 mV.
@@ -283,7 +283,8 @@ simulator's own diagnostics.
    * - 26
      - The sign-off run cost about 330 CPU-minutes, too much for a 2-core machine.
      - serious
-     - No reruns, a shorter wake bench, offset and model block runs on PWL phases.
+     - No reruns and a shorter wake bench. A looser tolerance was tried and dropped, because
+       the wake counter miscounts at reltol = 1e-3.
      - CI prints each part's time and the CPU-seconds of the sign-off runs.
      - yes, budget not met
    * - 27
