@@ -596,6 +596,15 @@ each on the circuit of this change:
    the first 256 bits against the settled density (1 + x)/2. The 512-cycle modulator runs hold the
    loop's own density error at every corner.
 
+4. The offset deck with phase_gen and dac_ctrl replaced by PWL phases with 1 ns edges, at the
+   tt timing of phase_gen, took 26 to 29 CPU-seconds a seed against about 62, and read -0.200 mV
+   with no mismatch against -0.277 mV. Under mismatch it failed: seed 3 read -0.132 mV against
+   +1.789 mV with the logic in the deck (the logic placed after the analog blocks, so that both
+   decks draw the same mismatch). The switches' charge depends on the real shape of the slow
+   phase edges, and a PWL copy of those edges cost 110 to 120 CPU-seconds. The offset deck keeps
+   the logic. The same PWL phases in the model's loop run halved its Newton iterations (86k to
+   about 45k) and moved the fitted gains by about 0.3 %, but were not taken into this change.
+
 The modulator runs still cost about 1000 CPU-seconds each, with 239 devices and about 300
 timepoints a cycle, so the whole sign-off run stays above the plan's 150 CPU-minutes and is
 listed.
