@@ -553,7 +553,11 @@ clock (5 % more). No bench reruns a stopped run, and a stop fails its bench.
 One stop is left. The wake run at ff_hot, with the paced clock and the comparator's 20 fF
 regeneration load, stops at 34.000 us, on the first step after the breakpoint at the start of a
 rising CLK edge (wake bench of this change). The step there is already short, so pacing alone
-does not reach it. The wake rows at ff_hot stay listed until it is cured.
+does not reach it. The wake rows at ff_hot stay listed until it is cured. The three 512-cycle modulator runs at
+ff_hot on the same circuit reached their end, each with a density error of 0.195 %FS, 393
+timepoints a cycle and 1595 to 1631 CPU-seconds with about ten runs sharing eight cores
+(`signoff sim signoff/modulator.toml modulator wake --corner ff_hot` on the circuit of this
+change).
 
 ## Comparator latch buffers
 
