@@ -32,13 +32,22 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/sc_int1.gds build/layout/ota.gds
 
-layout: $(LAYOUTS)
+MERGED := build/merged/ota.spice
+
+layout: $(LAYOUTS) $(MERGED)
 
 $(LAYOUTS) &: layout/core.tcl
 	$(need_kit)
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
 	@grep -q 'core: done' build/layout/magic.log || (cat build/layout/magic.log; exit 1)
+
+# Extract the ota with Magic and merge its parallel fingers, which cuts its devices from 71 to 34
+$(MERGED): build/layout/ota.gds build/netlist/ota.spice tcl/merge_fingers.tcl layout/extract.toml
+	$(need_kit)
+	signoff extract layout/extract.toml ota
+	@mkdir -p $(@D)
+	tclsh tcl/merge_fingers.tcl build/extracted/ota.spice $@
 
 # Every simulation reads the netlists and the drawn cells from their GDS
 DESIGN := netlist layout

@@ -107,4 +107,26 @@ set relapse $common_mode
 lset relapse 400 0.65
 check wake_relapse {wake::time 2e-6 9e-6 $times $tail $relapse 100 0.05 0.02} 398e-6 1e-12
 
+# Merge the parallel fingers of an extracted cell
+puts "running: merged fingers"
+set merger [file join $here .. tcl merge_fingers.tcl]
+set merged [file join [file dirname [file normalize [info script]]] .. build tests fingers.spice]
+file mkdir [file dirname $merged]
+proc merge {case} {
+    global merger merged
+    exec tclsh $merger $case $merged
+    set channel [open $merged r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+set text [merge [file join $cases fingers.spice]]
+check fingers_devices {llength [regexp -all -inline -line {^XM\d+ } $text]} 3
+check fingers_reversed_joined {regexp -line -inline {^XM0 .*} $text} {{XM0 A G B VSS sg13_lv_nmos ad=2e-13 pd=2e-06 as=2.33333e-13 ps=2.33333e-06 w=1u l=0.5u m=3 pre_layout=0}}
+check fingers_dummy_split {regexp -line -inline {^XM1 .*} $text} {{XM1 VSS VSS VSS VSS sg13_lv_nmos ad=1.25e-12 pd=1.25e-05 as=1.25e-12 ps=1.25e-05 w=1u l=0.5u m=2 pre_layout=0}}
+check fingers_width_apart {regexp -line -inline {^XM2 .*} $text} {{XM2 A G B VSS sg13_lv_nmos ad=1e-13 pd=1e-06 as=1e-13 ps=1e-06 w=2u l=0.5u m=1 pre_layout=0}}
+check fingers_other_lines {regexp -line -inline {^C0 .*} $text} {{C0 A VSS 1f}}
+check_error fingers_continued {merge [file join $cases fingers_continued.spice]} {*continued line*}
+check_error fingers_no_width {merge [file join $cases fingers_no_width.spice]} {*no w in*}
+
 report "measurement tests"

@@ -100,3 +100,16 @@ C {lab_pin.sym} 0 230 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 100 200 0 0 {name=C2 model=cparasitic C=0.3f spiceprefix=X}
 C {lab_pin.sym} 100 170 0 0 {name=l63 lab=k}
 C {lab_pin.sym} 100 230 0 0 {name=l64 lab=VSS}
+T {10 fF MIM on each latch node. Regeneration then takes about a nanosecond, slow enough for the simulator's steps to follow at reltol = 1e-3: with about 1 fF a step across the clock edge let Newton settle on the other state and the counter released the loop after 2 cycles.} 0 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=C3 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 330 0 0 {name=l65 lab=a}
+C {lab_pin.sym} 0 390 0 0 {name=l66 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 100 360 0 0 {name=C4 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 330 0 0 {name=l67 lab=ab}
+C {lab_pin.sym} 100 390 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 360 0 0 {name=C5 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 330 0 0 {name=l69 lab=Q}
+C {lab_pin.sym} 200 390 0 0 {name=l70 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 360 0 0 {name=C6 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 330 0 0 {name=l71 lab=QB}
+C {lab_pin.sym} 300 390 0 0 {name=l72 lab=VSS}

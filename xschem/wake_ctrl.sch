@@ -164,3 +164,10 @@ T {1 fF on ck0b: without it the logic bench stopped with 'timestep too small' 0.
 C {sg13g2_pr/cap_cpara.sym} 500 540 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 500 510 0 0 {name=l112 lab=ck0b}
 C {lab_pin.sym} 500 570 0 0 {name=l113 lab=VSS}
+T {10 fF MIM on arm and armb, as on the toggle latch nodes, so that no long step flips the flag} 700 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 540 0 0 {name=C7 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 510 0 0 {name=l114 lab=arm}
+C {lab_pin.sym} 700 570 0 0 {name=l115 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 540 0 0 {name=C8 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 510 0 0 {name=l116 lab=armb}
+C {lab_pin.sym} 800 570 0 0 {name=l117 lab=VSS}

@@ -104,7 +104,7 @@ target that simulates also draws the core first, and make stops at once with one
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the core (sc_int1 and ota) with Magic into `build/layout` |
+| `make layout` | draws the core (sc_int1 and ota) with Magic into `build/layout`, and merges the parallel fingers of the extracted ota into `build/merged` |
 | `make core` | DRC, LVS and extraction of the core, the amplifier and charge rows on its extracted netlists, and the layout fault |
 | `make typ` | the whole modulator on transistors for 512 cycles at -0.5, 0 and +0.5 FS, typical corner |
 | `make test` | the known-answer tests of the measurement scripts |
@@ -129,7 +129,7 @@ The core, sc_int1 and ota, is drawn by `layout/core.tcl`, one Magic script that 
 devices and wires them by hand. `make layout` writes `build/layout/sc_int1.gds` and
 `build/layout/ota.gds`, and `signoff/core.toml` judges them with the kit's KLayout DRC deck,
 netgen LVS and Magic's capacitance extraction. Every bench of both configurations then
-simulates the two cells from their extracted netlists. `doc/core_layout.png` shows the layout.
+simulates the two cells from their extracted netlists, the ota's with its parallel fingers merged. `doc/core_layout.png` shows the layout.
 
 In sc_int1, Ci+ and Ci- take whole columns of 8.11 um MIM units in the order abba abba abba,
 Cs+ and Cs- sit at the centre, and a ring of units surrounds the array. Eight units of the

@@ -120,7 +120,17 @@ failures on the way:
 
 The hold stays 8.3 or 8.7 cycles and the first reference comes 9.21 cycles after PD falls at
 every corner (table under Crossings), and wake_ctrl draws 8.8 nA in power-down at ff_hot
-against 9.7 nA before. Flops of about 8 devices would need single-device pass gates, which lose
+against 9.7 nA before.
+
+Each toggle flop and the arm flag also carry a 10 fF MIM capacitor on every latch node. With
+about 1 fF there, a looser tolerance made the counter release the loop 0.7 to 2 us after PD fell
+(reltol = 1e-3 at ff_hot, chgtol = 1e-13 or reltol = 3e-4 with trtol = 20 at tt). Saved
+waveforms showed one 0.275 ns step across the first counted ck0 rise in which the master node
+of the first flop and the arm flag both flipped, although nothing had set the flag. A step of
+that length spans many regeneration time constants of a 1 fF latch, so both states solve the
+step's equations and Newton took the wrong one. With 10 fF the capacitor term holds each node
+near its last value through such a step, and on 40 us decks of the whole modulator the loop is
+released at 11.0 us at every corner with reltol = 1e-3. Flops of about 8 devices would need single-device pass gates, which lose
 a threshold at 1.08 V and -40 C, or dynamic nodes, so the logic stays above the plan's 100
 devices.
 
@@ -167,7 +177,7 @@ The transmission gates stay at 0.3/0.13 um.
 
 ## Input offset
 
-The offset bench fits the sampled integrator states of a 64-cycle run (bit pattern 1100, zero
+The offset bench fits the sampled integrator states of a 32-cycle run (bit pattern 1100, zero
 input) to the loop equations, and refers the two intercepts to the input as
 vos = (e1 + (1 - beta) e2) / alpha, where e1 is the first integrator's charge error per cycle and
 e2 the equivalent offset at the second integrator's input. With the capacitor set of the plan
@@ -344,7 +354,7 @@ bench now runs with rshunt = 1e13.
 
 ## Model
 
-The model's parameters come from a 64-cycle run of sc_int1, sc_int2, the amplifier, phase_gen
+The model's parameters come from a 32-cycle run of sc_int1, sc_int2, the amplifier, phase_gen
 and dac_ctrl at each corner, with the bits forced to 1100 and the input to +-0.1 V in the
 pattern 11110000, which is orthogonal to the bits, so that the fit separates the input weight
 from the DAC weight. Every coefficient is fitted with its sign, so that a reversed DAC runs the
@@ -550,14 +560,15 @@ edges both runs pass at every corner and at the four crossings. On a 60 us deck 
 modulator at tt the paced clock costs 74480 Newton iterations against 70907 with the PULSE
 clock (5 % more). No bench reruns a stopped run, and a stop fails its bench.
 
-One stop is left. The wake run at ff_hot, with the paced clock and the comparator's 20 fF
-regeneration load, stops at 34.000 us, on the first step after the breakpoint at the start of a
-rising CLK edge (wake bench of this change). The step there is already short, so pacing alone
-does not reach it. The wake rows at ff_hot stay listed until it is cured. The three 512-cycle modulator runs at
-ff_hot on the same circuit reached their end, each with a density error of 0.195 %FS, 393
-timepoints a cycle and 1595 to 1631 CPU-seconds with about ten runs sharing eight cores
-(`signoff sim signoff/modulator.toml modulator wake --corner ff_hot` on the circuit of this
-change).
+Two stops were left, both at ff_hot and both on the first step after the breakpoint at the
+start of a rising CLK edge: the wake run at 34.000 us (reltol = 1e-4) and, after the changes of
+Tolerance and cost, the 512-cycle run at x = -0.5 at 62.000 us. Cut to 63 us, that deck stops at
+62.000 us in 76 CPU-seconds. The step that reached the edge was a 0.28 ns remainder after 20 ns
+steps, and ngspice then starts the edge with a step of a tenth of the distance to the next
+breakpoint, 0.1 ns. A collinear point a tenth of the way into each edge (0.1 ns, at a tenth of
+the swing) makes that first step 10 ps. The same 63 us deck then runs to its end with no
+change in cost (58650 Newton iterations), and so does a 40 us ff_hot deck with a 100 ns step cap
+that had stopped 0.3 ns into a rising edge. Every paced clock carries that point.
 
 ## Comparator latch buffers
 
@@ -609,9 +620,41 @@ each on the circuit of this change:
    the logic. The same PWL phases in the model's loop run halved its Newton iterations (86k to
    about 45k) and moved the fitted gains by about 0.3 %, but were not taken into this change.
 
-The modulator runs still cost about 1000 CPU-seconds each, with 239 devices and about 300
-timepoints a cycle, so the whole sign-off run stays above the plan's 150 CPU-minutes and is
-listed.
+5. The wake counter's miscount at reltol = 1e-3 came from its 1 fF latch nodes (see Wake
+   counter). With 10 fF on each of them the counter counts right at every corner at 1e-3, and
+   the rule then decides the tolerance. The charge bench and the offset deck with no mismatch,
+   each run by hand from the decks of `signoff sim` with only the deck's tolerance changed, read:
+
+   | Figure | reltol | tt | ss_cold | ff_hot |
+   |---|---|---|---|---|
+   | Ratio error | 1e-4 | 0.0386 % | 0.1394 % | 0.0304 % |
+   | Ratio error | 5e-4 | 0.0391 % | 0.1349 % | 0.0259 % |
+   | Ratio error | 1e-3 | 0.0349 % | 0.1323 % | 0.0267 % |
+   | A tenth of the ratio row's margin | | 0.0161 % | 0.0061 % | 0.0170 % |
+   | Offset, no mismatch, 32 cycles | 1e-4 | -0.239 mV | -0.253 mV | -0.160 mV |
+   | Offset, no mismatch, 32 cycles | 5e-4 | -0.242 mV | -0.254 mV | -0.179 mV |
+
+   At 1e-3 the ss_cold ratio error moves by 0.0071 %, more than a tenth of its margin, and so
+   does reltol = 5e-4 with trtol = 14 or 20 (0.0070 and 0.0065 %). reltol = 5e-4 holds the rule
+   at every corner, with the Vi steps within 1 uV and the V2 steps within 12 uV, so the
+   modulator, wake and release runs use it ([spice] of signoff/modulator.toml). The decks that
+   read microvolts or nanoamperes (charge, offset, pd, logic, comparator and the model's loop run)
+   keep their own reltol = 1e-4. One 512-cycle run at tt and x = 0 took 512706 Newton iterations
+   against 753768 at 1e-4 (456144 at 1e-3).
+6. A 50 ns step cap saved 6 % of the iterations on 40 us decks at tt and ff_hot, and a 100 ns
+   cap stopped the ff_hot deck at 29.0003 us, 0.3 ns into a rising CLK edge. The cap stays 20 ns.
+7. Magic writes every gate finger as its own device, so the drawn ota had 71 MOS devices
+   against 30 in its schematic. `make layout` now merges the fingers that share all four nets,
+   width and length into one device with m set to their count (tcl/merge_fingers.tcl), keeping
+   each net's total junction area and perimeter, and the configurations take that netlist as the
+   ota's extraction. The ota has 34 devices, every Newton iteration of the whole modulator costs
+   14 % less, and the amplifier and charge rows of the core read as before (gain 40.19, 42.38
+   and 36.88 dB, ratio error 0.1394 % at ss_cold). The kit scales a device's threshold mismatch by
+   1/sqrt(m W L), so the merged device has the spread of its separate fingers, but the seeds draw
+   in another order, and each seed's offset differs from the one before the merge.
+8. The offset and the model's loop runs were cut from 64 to 32 cycles. Refitting the 64-cycle
+   traces of four offset seeds over their first 32 cycles moved the offsets by 0.004 to 0.05 mV,
+   and the model's gains moved by less than 0.05 % and its intercepts by less than 15 uV.
 
 ## Crossings with the paced clock
 
