@@ -102,7 +102,7 @@ build/crossings.toml: $(CONFIG) benches/crossing_corners.toml
 
 crossings: $(DESIGN) build/crossings.toml
 	$(need_kit)
-	for bench in amp charge logic release; do \
+	for bench in amp charge comparator logic release; do \
 		signoff sim build/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings-$$bench || exit 1; \
 	done
 

@@ -52,11 +52,13 @@ rinn inn_s inn {rsrc}
 bibias vdd ibias i = {ibias} * (1 - exp(-max(v(vdd) - v(ibias), 0) / 0.05))
 
 * clock and power-down through the source impedance
-* The clock is a PWL with a point every 2 ns for 20 ns after each edge, so that the steps restart
-* through the phase edges and the decision window. A PULSE clock drops some edge breakpoints, and a solve across the
-* whole edge or a regenerating latch can then run away. The point a tenth into each edge makes the first step
-* after the edge's breakpoint 10 ps; at 0.1 ns the ff_hot run at x = -0.5 stopped at the start of a rising edge.
-vclk clk_s 0 pwl(0 0 {0.1 * tedge} {0.1 * vdd} {tedge} {vdd} {tedge + 2n} {vdd} {tedge + 4n} {vdd} {tedge + 6n} {vdd} {tedge + 8n} {vdd} {tedge + 10n} {vdd} {tedge + 12n} {vdd} {tedge + 14n} {vdd} {tedge + 16n} {vdd} {tedge + 18n} {vdd} {tedge + 20n} {vdd} {0.5 / fclk} {vdd} {0.5 / fclk + 0.1 * tedge} {0.9 * vdd} {0.5 / fclk + tedge} 0 {0.5 / fclk + tedge + 2n} 0 {0.5 / fclk + tedge + 4n} 0 {0.5 / fclk + tedge + 6n} 0 {0.5 / fclk + tedge + 8n} 0 {0.5 / fclk + tedge + 10n} 0 {0.5 / fclk + tedge + 12n} 0 {0.5 / fclk + tedge + 14n} 0 {0.5 / fclk + tedge + 16n} 0 {0.5 / fclk + tedge + 18n} 0 {0.5 / fclk + tedge + 20n} 0 {1 / fclk} 0) r=0
+* The clock is a PWL with a point every 2 ns for 30 ns after each edge, so that the steps restart
+* through the phase edges and the decision window, which end about 30 ns after the edge at ss_cold.
+* A PULSE clock drops some edge breakpoints, and a solve across the whole edge or a regenerating
+* latch can then run away. The point a tenth into each edge makes the first step after the edge's
+* breakpoint 10 ps; at 0.1 ns the ff_hot run at x = -0.5 stopped at the start of a rising edge.
+* With points only to 20 ns the ss_cold run at x = 0 stopped in the P2 edge, 23 ns after a fall.
+vclk clk_s 0 pwl(0 0 {0.1 * tedge} {0.1 * vdd} {tedge} {vdd} {tedge + 2n} {vdd} {tedge + 4n} {vdd} {tedge + 6n} {vdd} {tedge + 8n} {vdd} {tedge + 10n} {vdd} {tedge + 12n} {vdd} {tedge + 14n} {vdd} {tedge + 16n} {vdd} {tedge + 18n} {vdd} {tedge + 20n} {vdd} {tedge + 22n} {vdd} {tedge + 24n} {vdd} {tedge + 26n} {vdd} {tedge + 28n} {vdd} {tedge + 30n} {vdd} {0.5 / fclk} {vdd} {0.5 / fclk + 0.1 * tedge} {0.9 * vdd} {0.5 / fclk + tedge} 0 {0.5 / fclk + tedge + 2n} 0 {0.5 / fclk + tedge + 4n} 0 {0.5 / fclk + tedge + 6n} 0 {0.5 / fclk + tedge + 8n} 0 {0.5 / fclk + tedge + 10n} 0 {0.5 / fclk + tedge + 12n} 0 {0.5 / fclk + tedge + 14n} 0 {0.5 / fclk + tedge + 16n} 0 {0.5 / fclk + tedge + 18n} 0 {0.5 / fclk + tedge + 20n} 0 {0.5 / fclk + tedge + 22n} 0 {0.5 / fclk + tedge + 24n} 0 {0.5 / fclk + tedge + 26n} 0 {0.5 / fclk + tedge + 28n} 0 {0.5 / fclk + tedge + 30n} 0 {1 / fclk} 0) r=0
 vpd pd_s 0 pwl(0 {vdd} $pd_fall {vdd} [expr {$pd_fall + 1e-9}] 0)
 rclk clk_s clk {rsrc}
 rpd pd_s pd {rsrc}

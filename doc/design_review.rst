@@ -245,11 +245,11 @@ simulator's own diagnostics.
        retried from the failed iterate. A PULSE clock that dropped the breakpoint at the end
        of a rise, or a latch regenerating inside a long step, started it.
      - serious
-     - Every bench drives CLK from a PWL source with points every 2 ns for 20 ns after each
-       edge. No bench reruns a stopped run.
+     - Every bench drives CLK from a PWL source with a point a tenth into each edge and points
+       every 2 ns for 30 ns after it. No bench reruns a stopped run.
      - every bench at every corner, and the crossings, run to their end; the 4 us
        reproduction is kept in the design notes.
-     - in part, the ff_hot wake run still stops
+     - yes
    * - 22
      - The drawn wiring of the restore nodes and inner plates weighs the amplifier's mismatch
        1.66 times more at the input, so the offset misses 4 mV.
@@ -283,8 +283,8 @@ simulator's own diagnostics.
    * - 26
      - The sign-off run cost about 330 CPU-minutes, too much for a 2-core machine.
      - serious
-     - No reruns and a shorter wake bench. A looser tolerance was tried and dropped, because
-       the wake counter miscounts at reltol = 1e-3.
+     - No reruns, a shorter wake bench, reltol = 5e-4 once the wake counter's latch nodes were
+       loaded, the drawn ota's fingers merged, and 32-cycle offset and model loop runs.
      - CI prints each part's time and the CPU-seconds of the sign-off runs.
      - yes, budget not met
    * - 27

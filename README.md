@@ -79,7 +79,7 @@ The table above is from the circuit of commit 179a551. In that run every ff_hot 
 and the wake runs at ff_hot and ss_cold stopped with 'timestep too small', and the bench reran
 a stopped run with half the step cap. The cause was found since: one Newton solve runs away and
 ngspice retries from the failed iterate (design notes, Why runs stop). Every bench now drives
-CLK from a PWL source with a point every 2 ns for 20 ns after each edge, and no bench reruns a
+CLK from a PWL source with a point every 2 ns for 30 ns after each edge, and no bench reruns a
 stopped run. The comparator now drives its SR latch through equal inverters, and its own bench
 decides +-1 mV correctly after either previous decision at every corner (smallest input decided
 after an opposite decision 0.25 mV, `signoff sim signoff/modulator.toml comparator` on the

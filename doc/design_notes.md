@@ -460,6 +460,13 @@ the 4 mV row is missed. Why the spread grew on the drawn core was not found. In 
 (IPP to VIN 1.6 fF against IPN to VIP 0.4 fF), against Cs of 100 fF, and its error term stays
 below 4 uV.
 
+After the changes of Tolerance and cost and the 30 ns clock points, the sign-off run of the
+modulator configuration on the circuit of this change read -4.43 to +3.11 mV over 30 seeds
+(mean -0.22 mV, sigma 1.55 mV, mean and 3 sigma -4.86 to +4.42 mV); with no mismatch it read
+-0.24 mV at tt with the points to 20 ns (Tolerance and cost, attempt 5). The review of the drawn core traced the larger spread to the wiring of the
+restore nodes and inner plates (Design review of rico_dsm, row 22); that repair is the next
+piece of work, and the row stays listed.
+
 ## Mirror fingers in the drawn ota
 
 The first drawn ota used wider fingers than the schematic for its mirrors: the NMOS tail XM6 as
@@ -569,6 +576,29 @@ breakpoint, 0.1 ns. A collinear point a tenth of the way into each edge (0.1 ns,
 the swing) makes that first step 10 ps. The same 63 us deck then runs to its end with no
 change in cost (58650 Newton iterations), and so does a 40 us ff_hot deck with a 100 ns step cap
 that had stopped 0.3 ns into a rising edge. Every paced clock carries that point.
+
+The clean-clone CI run of commit f266e66 then stopped two runs, both with VREFP named:
+
+- The modulator at ss_cold and x = 0 at 125.523 us, 23 ns after a CLK fall. Saved waveforms of
+  the same deck cut to 125.6 us show where the phases are at ss_cold: P1E falls 2 ns after the
+  fall, P1 at 14 ns, CKC rises at 15 ns, D settles at 20 ns, P2 rises from 18.5 to 28 ns and
+  SELN switches at 24 ns. On the CLK rise P1 rises from 16 to 29.5 ns. The points ended at 21 ns,
+  so the steps grew again (0.05, 0.11, 0.22, 0.44 and 0.89 ns) and the 1.78 ns step that
+  followed, across P2 and the DAC selects, ran away. The deck cut to 130 us stops again at
+  125.523 us in 224 CPU-seconds.
+- The wake run at ff_hot at 58.000 us, on the breakpoint at the start of a CLK rise. The step
+  from that accepted point failed at every size down to 2.5e-20 s, the run's last point took
+  1313 Newton iterations, and no node was out of range at the point before. What made this solve
+  run away was not found. Without the tail-current replica of the bench the deck stops at the
+  same time, so the replica is not its cause.
+
+The points now run every 2 ns for 30 ns after each edge, past the end of the slowest phase edge
+at ss_cold. The ss_cold deck cut to 130 us then runs to its end in 128 CPU-seconds (141407
+Newton iterations, 3.9 a timepoint, 281 timepoints a cycle), and the wake deck cut to 60 us ran
+past 58 us (60111 iterations). A tenth point at 0.02 instead of 0.1 of the edge, with points to
+20 ns, also ran the wake deck past 58 us (57660 iterations); since the cause of that stop is not
+known, both runs show only that a change of the step sequence moves it, and the 30 ns window is
+kept because it covers the ss_cold edges.
 
 ## Comparator latch buffers
 
