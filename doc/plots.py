@@ -87,7 +87,7 @@ def density(run, commit):
     axes.set_xlabel("input (full scales)")
     axes.set_ylabel("density error over 512 bits (%FS)")
     axes.set_ylim(-1.2, 1.2)
-    axes.set_title("Bit density against input, schematic", fontsize=9)
+    axes.set_title("Bit density against input, sc_int1 and ota extracted", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -50,47 +50,41 @@ on a rising CLK edge, and the first decision follows half a cycle later.
 
 ## Results
 
-The figures below come from `signoff run signoff/modulator.toml -j 8` of commit 179a551 in a
-clean clone on 2026-12-24 (CI's script, 3303 s for the whole CI run on 8 cores). sc_int1 and
-ota are simulated from their extracted layouts, the other cells from their schematics.
-`doc/datasheet.md` gives every row with its view.
+The figures below come from `signoff run signoff/modulator.toml -j 8` of commit 62469a6 in a
+clean clone on 2026-12-24 (CI's script: 1250 s for the whole CI run on 8 cores, and 7885
+CPU-seconds for the sign-off runs of both configurations). sc_int1 and ota are simulated from
+their extracted layouts, the other cells from their schematics. `doc/datasheet.md` gives every
+row with its view.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.20, 0.20, 0.39 | 0, 0.39, 0.20 | 0.59, stopped, stopped |
-| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.27, 1.27, 1.27 uW | | |
-| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.50 to +3.77 mV (missed) | | |
+| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.20, 0, 0 | 0.20, 0, 0.20 | 0.20, 0, 0 |
+| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.33, 1.34, 1.33 uW | | |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.86 to +4.42 mV (missed) | | |
 | Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB |
 | Phase margin, differential loop | 60 deg | 111 deg | 108 deg | 116 deg |
 | Phase margin, CMFB loop | 60 deg | 68 deg | 74 deg | 65 deg |
 | gm/Id of the NMOS and PMOS input pairs | 20 per volt | 25.9, 30.3 | 33.3, 39.4 | 21.6, 25.0 |
-| Power-down current | 100 nA | | | 39.3 nA |
-| Wake-up time | 20 us | 9.2 us | stopped | stopped |
-| Density step after wake-up | 1 %FS | 0.20 %FS | stopped | stopped |
-| Input to reference charge weight, error | 0.2 % | 0.038 % | 0.145 % | 0.031 % |
+| Power-down current | 100 nA | | | 46.6 nA |
+| Wake-up time | 20 us | 9.2 us | 9.2 us | 9.2 us |
+| Density step after wake-up | 1 %FS | 0.39 %FS | 0.39 %FS | 0.39 %FS |
+| Input to reference charge weight, error | 0.2 % | 0.039 % | 0.139 % | 0.030 % |
 | Cycles from PD falling to the first reference connection | 8 to 10 | 9.22 | 9.22 | 9.21 |
-| Non-overlap of P1 and P2, both ways | 5 to 30 ns | 8.6, 7.4 ns | 10.3, 9.0 ns | 7.6, 6.4 ns |
-| SNDR at -6 dBFS, model | 48 dB | 53.2 dB | 53.9 dB | 51.2 dB |
-| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0.39, 0, 0.59 %FS | 0, 0.39, 0 %FS | 0.78, stopped, stopped |
+| Non-overlap of P1 and P2, both ways | 5 to 30 ns | 8.6, 9.1 ns | 10.3, 10.9 ns | 7.5, 7.9 ns |
+| Smallest input decided after the opposite decision | 1 mV | 0.25 mV | 0.25 mV | 0.25 mV |
+| SNDR at -6 dBFS, model | 48 dB | 53.0 dB | 53.1 dB | 51.0 dB |
+| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0.39, 0, 0.39 %FS | 0.20, 0.20, 0.39 %FS | 0.20, 0, 0.20 %FS |
 | Decimator testbench failures, unknown outputs after reset | 0 | 0, 0 | | |
 | Decimator setup and hold slack, routing violations | 0 ns, 0 | 791 ns, 0.093 ns, 0 | | |
 
-The table above is from the circuit of commit 179a551. In that run every ff_hot modulator run
-and the wake runs at ff_hot and ss_cold stopped with 'timestep too small', and the bench reran
-a stopped run with half the step cap. The cause was found since: one Newton solve runs away and
-ngspice retries from the failed iterate (design notes, Why runs stop). Every bench now drives
-CLK from a PWL source with a point every 2 ns for 30 ns after each edge, and no bench reruns a
-stopped run. The comparator now drives its SR latch through equal inverters, and its own bench
-decides +-1 mV correctly after either previous decision at every corner (smallest input decided
-after an opposite decision 0.25 mV, `signoff sim signoff/modulator.toml comparator` on the
-circuit of this change). The offset spread grew on the drawn core, and the 4 mV row is missed at
--4.50 mV. The rows still missed, the offset stretch of 2 mV, the SNDR stretch of 54 dB and the
-simulation cost are listed in `signoff/pending`, which CI prints together with the CPU-seconds
-of the sign-off runs. The planted faults (the loop released one cycle after PD falls, the DAC's
-sense reversed, valid raised on the second word) are each caught by their row.
-
-On the schematic (the CI run of commit 7e13688) every row was met but the run at ff_hot and
-x = +0.5, which stopped, with an offset of -2.83 to +3.25 mV and 883 to 937 CPU-seconds a run.
+Every run of every bench reached its end at every corner. Every bench drives CLK from a PWL
+source with a point a tenth into each edge and points every 2 ns for 30 ns after it, and no
+bench reruns a stopped run (design notes, Why runs stop). The offset is missed on the drawn core
+(it was met at -2.83 to +3.25 mV on the schematic in the CI run of commit 7e13688), and the offset stretch of 2 mV and the SNDR
+stretch of 54 dB are missed; with the device count of the plan's simulation budget they are
+listed in `signoff/pending`, which CI prints. The planted faults (the loop released one cycle
+after PD falls, the DAC's sense reversed, valid raised on the second word) are each caught by
+their row.
 
 ## Using it
 
@@ -142,7 +136,7 @@ vertical centre line.
 | sc_int1 | 147.1 x 127.5 um | 18766 um2 | 410 fF |
 | ota | 76.0 x 59.1 um | 4491 um2 | 290 fF |
 
-The rows on the extracted core, from the clean-clone CI run of commit 179a551
+The rows on the extracted core, from the clean-clone CI run of commit 62469a6
 (`signoff run signoff/core.toml`, SIGNOFF PASS):
 
 | Row | Limit | tt | ss_cold | ff_hot |
@@ -150,7 +144,7 @@ The rows on the extracted core, from the clean-clone CI run of commit 179a551
 | Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB |
 | Phase margin, differential loop | 60 deg | 111 deg | 108 deg | 116 deg |
 | Phase margin, CMFB loop | 60 deg | 68 deg | 74 deg | 65 deg |
-| Input to reference charge weight, error | 0.2 % | 0.038 % | 0.145 % | 0.031 % |
+| Input to reference charge weight, error | 0.2 % | 0.039 % | 0.139 % | 0.030 % |
 
 DRC and LVS pass with no error on both cells, and the planted layout fault (one Ci- unit
 strapped to the Ci+ side) fails LVS of sc_int1 as it must.

@@ -685,6 +685,16 @@ each on the circuit of this change:
 8. The offset and the model's loop runs were cut from 64 to 32 cycles. Refitting the 64-cycle
    traces of four offset seeds over their first 32 cycles moved the offsets by 0.004 to 0.05 mV,
    and the model's gains moved by less than 0.05 % and its intercepts by less than 15 uV.
+9. The points to 30 ns after each edge (Why runs stop) added about 40 timepoints a cycle (305 to
+   318 against 264 to 277) but cut the Newton iterations a timepoint from 3.53 to 3.71 to 3.43
+   to 3.57, and each 512-cycle run took 483 to 531 CPU-seconds against 518 to 579 (CI of commits
+   f266e66 and 62469a6).
+
+The clean-clone CI run of commit 62469a6 took 7885 CPU-seconds for the sign-off runs of both
+configurations (84 for the core, 7801 for the modulator; the nine 512-cycle runs 5167 of them),
+against the plan's 9000, and 1250 s for the whole CI run on 8 cores. On 2 cores the sign-off
+runs would take at least 3943 s (7885 CPU-seconds over 2 cores, worked out, not run) of the 120
+minutes.
 
 ## Crossings with the paced clock
 
@@ -696,3 +706,11 @@ circuit of this change). At ff, 1.32 V, -40 C the non-overlap is 5.75 ns (P1 to 
 cycles and the first reference connection comes 9.21 to 9.22 cycles after PD falls at every
 crossing, and the comparator decides 0.25 mV after an opposite decision at each of them. No run
 stopped. The amp and charge benches were not run at the crossings in this change.
+
+With the points to 30 ns, `make crossings` on the circuit of commit 62469a6 ran the amp, charge,
+comparator, logic and release benches at the five corners of CROSSINGS in the Makefile (105 s
+on 8 cores), and no run stopped. Every row was met: the non-overlap is 5.72 ns (P1 to P2) and
+6.05 ns (P2 to P1) at ff_cold against 5 ns, P1E and P2E lead by 6.09 and 5.69 ns there, the
+hold is 9.21 to 9.22 cycles, the comparator decides 0.25 mV after an opposite decision at each
+corner, the CMFB phase margin is 62.9 deg at ff_cold, the gain 36.9 dB at ff_hot_wcs and the
+charge ratio error at most 0.139 % (ss_cold).
