@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] fit.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable boltzmann 1.380649e-23
+    variable oversampling 128
 }
 
 # Corner settings from the signoff environment
@@ -134,14 +135,16 @@ wrdata [file join $folder u.txt] v(inp)-v(inn)
     return $deck
 }
 
-# Write the amplifier noise deck: sc_int2 and the ota held with Cs2 between VIP and AIP
-# The clocked circuit never connects Cs2 to both at once. Held this way, the noise referred to
-# VIP is the noise that the second integrator adds to Vi.
-proc model::noise_deck {corner} {
+# Write the noise deck: sc_int2 and the ota held in phase 1 with Cs2 between VIP and AIP
+# The output is the differential voltage across Cs2, whose charge is what the integrator keeps
+# when P1E opens. The restore capacitor is a switched capacitor, so it enters as a resistor of
+# 1 / (fclk C) across the level-shift capacitor.
+proc model::noise_deck {corner restore_p restore_n band} {
     set folder [dict get $corner folder]
     set deck [file join $folder noise.sp]
+    set fclk [dict get $corner fclk]
     set channel [open $deck w]
-    puts $channel "* rico_dsm amplifier noise referred to the second integrator input
+    puts $channel "* rico_dsm noise across Cs2 in phase 1
 .include \"[dict get $corner header]\"
 .include \"[dict get $corner netlist]\"
 
@@ -178,27 +181,92 @@ ccmpn v2n 0 10f
 lhp aip vcm 1e12
 lhn ain vcm 1e12
 
-* hold the NMOS gates at their restored level, with the switched restore cap as 80 MOhm
+* hold the NMOS gates at their restored level through the restore resistors
 vshp aip shp {vcm - vrefn}
 vshn ain shn {vcm - vrefn}
 lgnp xota.gnp shp 1e12
 lgnn xota.gnn shn 1e12
-rrsp xota.gnp shp 80e6
-rrsn xota.gnn shn 80e6
+rrsp xota.gnp shp [format %.6g [expr {1.0 / ($fclk * $restore_p)}]]
+rrsn xota.gnn shn [format %.6g [expr {1.0 / ($fclk * $restore_n)}]]
 
+* differential voltage across Cs2
+bcs2 cs2 0 v = v(xint2.sbp) - v(xint2.sap) - v(xint2.sbn) + v(xint2.san)
+
+* wideband noise with each source's share, then the in-band spectrum
+* The wideband run starts well above the band, so that the low-frequency noise is counted once.
 .control
 op
-noise v(v2p, v2n) vtest dec 20 1e5 1e10
+noise v(cs2) vtest dec 20 1e5 1e10 1000
 setplot noise2
-let total = onoise_total
-print total
-ac lin 1 1e5 1e5
-let gain = mag(v(v2p) - v(v2n))
-print gain
+print all > [file join $folder noise_sources.txt]
+noise v(cs2) vtest dec 20 10 [format %.6g $band]
+setplot noise3
+wrdata [file join $folder noise_band.txt] onoise_spectrum
 .endc
 .end"
     close $channel
     return $deck
+}
+
+# Wideband noise of the sources inside the named instances, from a list printed by ngspice
+# A device's own line is not a sum of its sources for every model, so only the lines of single
+# sources count, and their sum must give the printed total.
+proc model::noise_share {path instances} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach {- name value} [regexp -all -inline -line {^onoise_total(\S*) = (\S+)$} $text] {
+        if {![model::finite $value]} {
+            error "model: ngspice printed '$value' for noise source '$name'"
+        }
+        dict lappend values $name $value
+    }
+    if {![dict exists $values ""]} {
+        error "model: no total output noise in $path"
+    }
+    set total [lindex [dict get $values ""] 0]
+    set parents [dict create]
+    foreach name [dict keys $values] {
+        foreach index [lsearch -all [split $name ""] _] {
+            dict set parents [string range $name 0 [expr {$index - 1}]] 1
+        }
+    }
+    set all 0.0
+    set share 0.0
+    foreach name [dict keys $values] {
+        if {$name eq "" || [dict exists $parents $name]} {
+            continue
+        }
+        foreach value [dict get $values $name] {
+            set power [expr {$value ** 2}]
+            set all [expr {$all + $power}]
+            foreach instance $instances {
+                if {[string match -nocase "*.$instance.*" $name]} {
+                    set share [expr {$share + $power}]
+                    break
+                }
+            }
+        }
+    }
+    if {abs(sqrt($all) - $total) > 0.02 * $total} {
+        error "model: the noise sources in $path add to [expr {sqrt($all)}] V, not the total $total V"
+    }
+    if {$share == 0.0} {
+        error "model: no noise source inside $instances in $path"
+    }
+    return [expr {sqrt($share)}]
+}
+
+# Power gain from Vi to the input at w = 2 pi f / fclk
+# Noise added to Vi reaches the input through (1 - beta z^-1) / alpha.
+proc model::vi_gain {beta alpha w} {
+    return [expr {(1 - 2 * $beta * cos($w) + $beta ** 2) / $alpha ** 2}]
+}
+
+# Mean power gain from Vi to the input over a band from 0 to w = width
+proc model::band_gain {beta alpha width} {
+    return [expr {((1 + $beta ** 2) - 2 * $beta * sin($width) / $width) / $alpha ** 2}]
 }
 
 # Capacitance of the cap_cmim units between two nets of a cell, at 1.5 fF/um2 and 40 aF/um of edge
@@ -300,6 +368,7 @@ proc model::fit_loop {vi v2 bits inputs} {
 # Block runs at the corner: loop fit, amplifier noise and kT/C, as model parameters
 proc model::parameters {{corner {}}} {
     variable boltzmann
+    variable oversampling
     if {$corner eq ""} {
         set corner [model::corner]
     }
@@ -330,12 +399,6 @@ proc model::parameters {{corner {}}} {
     }
     set found [model::fit_loop $vi $v2 $bits $inputs]
 
-    # Run the amplifier noise
-    puts "model: amplifier noise at [dict get $corner name]"
-    set text [model::spice [model::noise_deck $corner] [file join $folder noise.log]]
-    set total [model::printed $text total]
-    set gain [model::printed $text gain]
-
     # Turn the fit into the loop equations
     dict with found {}
     set alpha [expr {-$input_weight}]
@@ -353,20 +416,60 @@ proc model::parameters {{corner {}}} {
     # carry no mismatch, so it enters as zero.
     dict set parameters offset3 0.0
 
-    # Noise a cycle: kT/C of both sampling events on each side, and the amplifier's wideband
-    # noise referred to VIP, taken twice because the integrator keeps the difference of the
-    # amplifier's errors at the ends of phase 1 and phase 2. That difference cancels the flicker
-    # noise to first order, and the run starts at 100 kHz to avoid the gate leakage noise that
-    # the unclocked Cf integrates below that. This is an estimate, because ngspice has no
-    # periodic noise analysis.
-    set kt [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
+    # Run the noise deck
     set netlist [dict get $corner netlist]
+    set fclk [dict get $corner fclk]
+    set band [expr {$fclk / (2.0 * $oversampling)}]
+    set restore_p [model::capacitance $netlist ota RTP RBP]
+    set restore_n [model::capacitance $netlist ota RTN RBN]
+    puts "model: noise across Cs2 at [dict get $corner name]"
+    model::spice [model::noise_deck $corner $restore_p $restore_n $band] [file join $folder noise.log]
+    set sampled [model::noise_share [file join $folder noise_sources.txt] {xota xbias}]
+    lassign [trace::read [file join $folder noise_band.txt]] frequencies densities
+
+    # Refer the in-band spectrum to the input
+    set low_vi 0.0
+    set low_input 0.0
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
+            s0 [lrange $densities 0 end-1] s1 [lrange $densities 1 end] {
+        set h0 [model::vi_gain $beta $alpha [expr {2 * acos(-1) * $f0 / $fclk}]]
+        set h1 [model::vi_gain $beta $alpha [expr {2 * acos(-1) * $f1 / $fclk}]]
+        set low_vi [expr {$low_vi + ($f1 - $f0) * ($s0 ** 2 + $s1 ** 2) / 2}]
+        set low_input [expr {$low_input + ($f1 - $f0) * ($h0 * $s0 ** 2 + $h1 * $s1 ** 2) / 2}]
+    }
+    set low_vi [expr {sqrt($low_vi)}]
+    set low_input [expr {sqrt($low_input)}]
+
+    # Noise a cycle, as an estimate, because ngspice has no periodic noise analysis.
+    # Cs and Cs2 each take kT/C on each side at both of their sampling events. Of the amplifier's
+    # noise, Cs2 keeps the part across it when P1E opens, once, and the switches' part of that
+    # is already in the kT/C of Cs2. Nothing samples AIP in phase 2, so the flicker noise and the
+    # restore capacitor's kT/C are not cancelled. They are carried as a white Gaussian a cycle
+    # at Vi with the same in-band power at the input, which spreads them evenly over the band.
+    set kt [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
     set cs [model::capacitance $netlist sc_int1 IPP OPP]
     set cs2 [model::capacitance $netlist sc_int2 SBP SAP]
-    set amplifier [expr {2 * ($total / $gain) ** 2}]
+    set white_gain [expr {sqrt([model::band_gain $beta $alpha [expr {acos(-1) / $oversampling}]] / $oversampling)}]
+    set noise_cs2 [expr {sqrt(4 * $kt / $cs2)}]
+    set noise_low [expr {$low_input / $white_gain}]
     dict set parameters noise1 [expr {sqrt(4 * $kt / $cs)}]
-    dict set parameters noise2 [expr {sqrt(4 * $kt / $cs2 + $amplifier)}]
-    dict set parameters noise_ota [expr {sqrt($amplifier)}]
+    dict set parameters noise2 [expr {sqrt($noise_cs2 ** 2 + $sampled ** 2 + $noise_low ** 2)}]
+
+    # In-band noise at the input, term by term
+    set terms [dict create \
+        cs [expr {sqrt(4 * $kt / $cs / $oversampling)}] \
+        cs2 [expr {$noise_cs2 * $white_gain}] \
+        ota_sampled [expr {$sampled * $white_gain}] \
+        lowfreq $low_input]
+    set power 0.0
+    dict for {name value} $terms {
+        set power [expr {$power + $value ** 2}]
+    }
+    dict set terms total [expr {sqrt($power)}]
+    dict set parameters terms $terms
+    dict set parameters sampled $sampled
+    dict set parameters lowfreq_vi $low_vi
+    dict set parameters restore [list $restore_p $restore_n]
     dict set parameters cs $cs
     dict set parameters cs2 $cs2
     dict set parameters cpu_s $cpu
