@@ -14,7 +14,6 @@ module rico_dsm_model (
 
     // Loop state
     real vi, v2, bit_value, n1, n2;
-    logic started;
 
     // Read every parameter from the plusargs and stop on a missing one
     task automatic need(input string name, output real value);
@@ -22,6 +21,7 @@ module rico_dsm_model (
             $fatal(1, "rico_dsm_model: plusarg +%s is missing", name);
     endtask
 
+    // Start from the hold: integrators parked at VCM, latch preset to D = 1
     initial begin
         need("beta", beta);
         need("alpha", alpha);
@@ -38,8 +38,7 @@ module rico_dsm_model (
             $fatal(1, "rico_dsm_model: plusarg +seed is missing");
         vi = 0.0;
         v2 = 0.0;
-        d = 1'b0;
-        started = 1'b0;
+        d = 1'b1;
     end
 
     // Draw a unit Gaussian in millionths, because $dist_normal returns an integer
@@ -47,17 +46,23 @@ module rico_dsm_model (
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
-    // One cycle of the loop equations
-    // The DAC weight dac is fitted with its sign, so a reversed DAC runs the loop open. The first
-    // cycle has no decision yet and connects no reference, as the latch holds D = DB = 0 until then.
+    // Decide, then run one cycle of the loop equations
+    // The comparator decides as phase 2 starts, and the DAC applies the decision in the same
+    // phase 2, so the first decision meets V2 at its parked level and reaches Vi at once. There
+    // the StrongARM is metastable: release runs at +0.25 FS resolved it to D = 1 at ss_cold and
+    // ff_hot and to D = 0 at tt. A tie keeps the latch's state, which is the preset D = 1, as
+    // the comparator alone keeps it at every corner.
+    // The comparator's memory of its last decision is below 0.25 mV at every corner (comparator
+    // bench), against 13 to 15 mV rms of V2 and steps of about 6 mV rms a cycle in the model at
+    // -6 dBFS, so the model carries none.
+    // The DAC weight dac is fitted with its sign, so a reversed DAC runs the loop open.
     always @(posedge clk) begin
-        bit_value = started ? (d ? 1.0 : -1.0) : 0.0;
+        d = (v2 + offset3 > 0.0) || (v2 + offset3 == 0.0 && d);
+        bit_value = d ? 1.0 : -1.0;
         n1 = noise1 * gaussian();
         n2 = noise2 * gaussian();
         vi = beta * vi - alpha * (u + offset1 + n1 - dac * full_scale * bit_value);
         v2 = gamma * v2 - g * (vi + offset2 + n2);
-        d <= (v2 + offset3 > 0.0);
-        started <= 1'b1;
     end
 
 endmodule
