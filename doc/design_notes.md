@@ -358,21 +358,93 @@ The model's parameters come from a 32-cycle run of sc_int1, sc_int2, the amplifi
 and dac_ctrl at each corner, with the bits forced to 1100 and the input to +-0.1 V in the
 pattern 11110000, which is orthogonal to the bits, so that the fit separates the input weight
 from the DAC weight. Every coefficient is fitted with its sign, so that a reversed DAC runs the
-model's loop open instead of stopping the fit. The noise is an estimate: kT/C of Cs and Cs2 and
-the amplifier's output noise from .noise between 100 kHz and 10 GHz, referred to Vi. Below
-about 30 kHz the static .noise rises as 1/f^2, because gate-leakage noise integrates on the
-unclocked Cf, and that part is left out, as is flicker noise, which the two-phase sampling
-cancels to first order. Without noise the model reads 60.2 dB at tt, and with it 52.0 to
-53.6 dB over noise seeds 1 to 6, so the estimate sets the SNDR.
+model's loop open instead of stopping the fit.
+
+### Noise estimate
+
+The noise is an estimate, because ngspice has no periodic noise analysis. Each cycle the model
+draws noise1 at the input and noise2 at Vi. noise1 is the kT/C of Cs on each side at both of its
+sampling events. noise2 holds three terms:
+
+- the kT/C of Cs2 on each side at both of its sampling events,
+- the amplifier's noise across Cs2 as P1E opens, which is the share of the ota and bias devices
+  in a .noise run of phase 1 from 100 kHz to 10 GHz (the switches' share is already in the
+  kT/C of Cs2),
+- the noise across Cs2 from 10 Hz to the 3.9 kHz band edge, which is mostly the restore
+  capacitor's kT/C, with the amplifier's flicker noise.
+
+Cs2 keeps the amplifier's error once, as P1E opens, and nothing samples AIP in phase 2, so the
+flicker and restore noise are not cancelled. The restore capacitor (C8 and C9 of the ota) is
+charged to VCM - VREFN in phase 2 and placed across the level-shift capacitor in phase 1, so the
+noise deck replaces it with a resistor of 1/(fclk C). C is read from the ota's netlist, drawn or
+extracted (12.47 fF, 80.2 MOhm). Noise at Vi reaches the input through (1 - beta z^-1)/alpha,
+about 1.5 near DC. The in-band term is drawn as a white Gaussian a cycle with the same in-band
+power at the input.
+
+The model bench prints each term in band and referred to the input, and takes the SNDR at
+-6 dBFS as the lowest over noise seeds 1 to 4. The table gives the model bench at each corner
+on commit 22959b9.
+
+| Term (uV in band at the input) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| kT/C of Cs | 36.0 | 31.7 | 39.3 |
+| kT/C of Cs2 | 114.8 | 109.5 | 127.1 |
+| Amplifier noise kept by Cs2 | 20.3 | 13.1 | 27.1 |
+| Flicker and restore noise | 62.8 | 60.3 | 75.5 |
+| Total | 137.2 | 129.6 | 155.4 |
+| SNDR over seeds 1 to 4 | 57.7 to 58.4 dB | 57.2 to 58.6 dB | 56.9 to 57.7 dB |
+| SNDR without noise | 59.6 dB | 60.6 dB | 59.4 dB |
+
+The earlier estimate referred the amplifier's whole output noise to Vi and counted it twice
+(2513 uV a cycle at tt), which held the SNDR at 51 to 54 dB.
+
+### Start
+
+While HOLD is high, sc_int1 and sc_int2 park Vi and V2 on VCM, and the comparator's latch is
+preset, so D rises to 1 as HOLD falls. HOLD falls just after a CLK rise, so the first cycle
+opens with phase 1, in which Cs samples the input and the DAC selects stay low because they
+follow P2. The first decision, as phase 2 starts, meets V2 at its parked level, and the DAC
+applies it in the same phase 2 with the first input sample. This decision is the first bit that
+the modulator bench reads. The model starts the same way. Vi and V2 start at zero and D at 1,
+and each cycle decides before it updates the integrators.
+
+At that first decision V2P and V2N lie nanovolts apart, so the StrongARM is metastable. In
+release runs at +0.25 FS (the release deck with saved waveforms, by hand, on the circuit of
+commit 51cb7eb) the latch drove D = DB = 1, which the NOR latch does only while both StrongARM
+outputs are low. SELP and SELN were then high together in the first phase 2 for 0.3 ns at tt and
+4.6 ns at ss_cold, which ties each outer plate of Cs to VREFP and VREFN at once. At ff_hot D
+stayed 1 throughout. The decision settled to 0 at tt and to 1 at ss_cold and ff_hot, and the
+modulator bench at tt read a first bit of 0 at every input. The comparator alone with both
+inputs at VCM keeps D = 1 at every corner (a two-cycle deck with the comparator bench's loads,
+by hand), so the model keeps its latch state on a tie and starts with D = 1. The model cannot
+follow a metastable decision, and you should expect its first bit to differ from the circuit's
+at some corners until the circuit makes that decision deterministic.
+
+The comparator bench decides every opposite step of 0.25 mV, its smallest, at every corner (on
+the circuit of commit 51cb7eb). V2 swings 13 to 15 mV rms and steps about 6 mV rms a cycle in the
+model at -6 dBFS, so the model carries no comparator hysteresis.
+
+### Agreement with the transistors
+
+The model is held to the transistors without noise, because the transistor transient carries
+none. The modulator bench at tt on commit 22959b9 gives these bit densities over 512 cycles.
+
+| x | Transistors | Model | Difference |
+|---|---|---|---|
+| -0.5 | 0.25195 | 0.24805 | 0.39 %FS |
+| 0 | 0.50000 | 0.50000 | 0 |
+| +0.5 | 0.75000 | 0.75000 | 0 |
+
+The ss_cold and ff_hot transistor runs were not repeated for this change. The noise-free model
+now counts 130, 255 and 383 ones at ss_cold and 128, 256 and 385 at ff_hot (x = -0.5, 0, +0.5).
+Against the transistor counts implied by the sign-off run of commit 62469a6 (its density errors
+and model differences, with the earlier model's counts), that is at most 2 bits, or 0.39 %FS.
 
 The first fit deck stepped the input a quarter into phase 1. At ss_cold the input gates then
 had only 250 ns to settle the step, so the fit left a residual of 84 uV (1.4 uV at tt) and
 weighed the input 2.6 % below the reference (dac = 1.026), and the model's density at -0.5 FS
-lay 0.98 %FS from the transistors'. The input now steps in phase 2: at ss_cold dac is 1.005 and
-the residual 7 uV, and the noise-free model's density lies within 0.39 %FS of the transistors'
-at every corner and input that ran (the decks of the sign-off run of commit 7e13688, replayed
-by hand). The model is held to the transistors without noise, because the transistor transient
-carries none.
+lay 0.98 %FS from the transistors'. The input now steps in phase 2, and at ss_cold dac is 1.006
+and the residual 20 uV (model bench on commit 22959b9).
 
 ## Crossings
 
