@@ -9,7 +9,7 @@ set cycles 65536
 set tone_bin 66
 set amplitude_dbfs -6.0
 
-# Noise seeds; the row takes the lowest SNDR
+# Noise seeds, judged by the lowest SNDR
 set seeds {1 2 3 4}
 
 if {[catch {
@@ -55,7 +55,7 @@ puts [format "offset2_mv = %.5g" [expr {1e3 * $offset2}]]
 puts [format "vi_residual_uv = %.3g" [expr {1e6 * $vi_residual}]]
 puts [format "v2_residual_uv = %.3g" [expr {1e6 * $v2_residual}]]
 
-# Noise estimate: in-band terms at the input, then the sigmas a cycle that the model draws
+# Noise estimate in band at the input, then the sigmas a cycle that the model draws
 foreach name {cs cs2 ota_sampled lowfreq total} {
     puts [format "noise_%s_uv = %.4g" $name [expr {1e6 * [dict get $terms $name]}]]
 }
