@@ -27,11 +27,11 @@ xbias ibias pd vbn vddb vss bias
 xdut aip ain v2p v2n vcm vrefn vbn pd p1 p1b p2 p2b hold holdb vdda vss ota
 
 * load with sc_int2 in phase 1
-* Cs2 = 25 fF and Cf = 50 fF at 1.5 fF/um2 plus 40 aF/um of edge
-xcsp aip vcm cap_cmim w=4.03e-6 l=4.03e-6 m=1
-xcsn ain vcm cap_cmim w=4.03e-6 l=4.03e-6 m=1
-xcfp fbn aip cap_cmim w=5.72e-6 l=5.72e-6 m=1
-xcfn fbp ain cap_cmim w=5.72e-6 l=5.72e-6 m=1
+* Cs2 = 50 fF and Cf = 100 fF at 1.5 fF/um2 plus 40 aF/um of edge
+xcsp aip vcm cap_cmim w=4.03e-6 l=4.03e-6 m=2
+xcsn ain vcm cap_cmim w=4.03e-6 l=4.03e-6 m=2
+xcfp fbn aip cap_cmim w=5.72e-6 l=5.72e-6 m=2
+xcfn fbp ain cap_cmim w=5.72e-6 l=5.72e-6 m=2
 
 * add comparator inputs and wiring
 ccmpp v2p 0 10f

@@ -56,14 +56,15 @@ proc sc_int1_x {i} { expr {$i * 9.91 + ($i >= 7 ? 3.0 : 0.0) + 4.655} }
 proc sc_int1_y {j} { expr {$j * 9.91 + ($j >= 1 ? 3.0 : 0.0) + ($j >= 8 ? 3.0 : 0.0) + 4.655} }
 
 # Unit role: d (dummy), a (Ci+), b (Ci-), sp and sn (Cs), hp and hn (holes),
-# rp and rn (reference decoupling)
+# rp and rn (reference decoupling), x (left empty)
 proc sc_int1_role {i j} {
-  if {$j == 0 && $i >= 3 && $i <= 10} { return [expr {$i < 7 ? "rp" : "rn"}] }
+  if {$j == 0 && $i >= 1 && $i <= 12} {
+    switch $i { 5 { return hp } 6 { return sp } 7 { return sn } 8 { return hn } }
+    return [expr {$i < 7 ? "rp" : "rn"}]
+  }
   if {$i == 0 || $i == 13 || $j == 0 || $j == 8} { return d }
   set c [expr {$i - 1}]
-  if {$j == 4} {
-    switch $c { 4 { return hp } 5 { return sp } 6 { return sn } 7 { return hn } }
-  }
+  if {$j == 4 && $c >= 4 && $c <= 7} { return x }
   return [expr {($c % 4 == 0 || $c % 4 == 3) ? "a" : "b"}]
 }
 
@@ -127,17 +128,20 @@ proc draw_sc_int1 {} {
   # Place the capacitor units
   # Ci+ (a) and Ci- (b) take whole columns in the order abba abba abba, so
   # both centroids fall on the array centre and linear gradients cancel.
-  # Cs+ and Cs- sit side by side at the centre, mirrored about it. Each has
-  # a hole beside it where its top plate drops to metal4. The two holes
-  # replace Ci+ units placed symmetrically about the centre, so the centroids
-  # stay put. The dummy ring gives the outer units the same surroundings as
-  # the inner ones. Eight ring units in the bottom row decouple VREFP and
-  # VREFN, four each and mirrored about the centre. They cost no area, keep
-  # the ring intact around the array and sit right above the DAC switches.
+  # Four middle units of the centre row stay empty, two of each, so Ci keeps
+  # 40 units a side with the centroids in place.
+  # Cs+ and Cs- sit side by side in the middle of the ring's bottom row,
+  # mirrored about the centre, each with a hole beside it where its top plate
+  # drops straight to the switch tracks below. From the centre row the drops
+  # ran 60 um under the VSS sheet and put 23 fF on each inner plate, which
+  # raised the weight of the amplifier's offset at the input by 1.2.
+  # Eight more units of the bottom row decouple VREFP and VREFN, four each
+  # and mirrored about the centre, right above the DAC switches.
+  # The dummy ring gives the outer units the same surroundings as the inner ones.
   for {set i 0} {$i < 14} {incr i} {
     for {set j 0} {$j < 9} {incr j} {
       set role [sc_int1_role $i $j]
-      if {$role in {hp hn}} { continue }
+      if {$role in {hp hn x}} { continue }
       dev cu_${i}_$j cap_cmim [expr {[sc_int1_x $i] - $half}] [expr {[sc_int1_y $j] - $half}] w 8.11 l 8.11
     }
   }
@@ -145,13 +149,13 @@ proc draw_sc_int1 {} {
   # Lay the bottom plate sheet
   # The Ci and dummy bottom plates share one VSS sheet on metal5, which also
   # shields the top plates from the substrate. It is cut back around the Cs
-  # plates and the holes.
+  # plates and the holes, down to its lower edge.
   set x0 [expr {[sc_int1_x 0] - $half - 3.0}]
   set x1 [expr {[sc_int1_x 13] + $half + 3.0}]
   set y0 [expr {[sc_int1_y 0] - $half - 3.0}]
   set y1 [expr {[sc_int1_y 8] + $half + 3.0}]
   rect metal5 $x0 $y0 $x1 $y1
-  box [expr {[sc_int1_x 4] + $half}]um [expr {[sc_int1_y 3] + $half}]um [expr {[sc_int1_x 9] - $half}]um [expr {[sc_int1_y 5] - $half}]um
+  box [expr {[sc_int1_x 4] + $half}]um ${y0}um [expr {[sc_int1_x 9] - $half}]um [expr {[sc_int1_y 1] - $half}]um
   erase metal5
 
   # Tie the dummy top plates to VSS
@@ -220,7 +224,7 @@ proc draw_sc_int1 {} {
   # Drop the Cs top plates in the holes
   foreach {net hole cs} {IPP 5 6 IPN 8 7} {
     set x [sc_int1_x $hole]
-    set y [sc_int1_y 4]
+    set y [sc_int1_y 0]
     sc_int1_strap [sc_int1_x $cs] $y $x $y
     via metal6 $x $y 2.0
     via metal5 $x $y 3.0
@@ -232,7 +236,7 @@ proc draw_sc_int1 {} {
   # Drop the Cs bottom plates
   foreach {net i} {OPP 6 OPN 7} {
     set x [sc_int1_x $i]
-    set y [expr {[sc_int1_y 4] - 4.355}]
+    set y [expr {[sc_int1_y 0] - 4.355}]
     sc_int1_via4 $x $y
     lappend drops $net $x $y
   }
@@ -246,12 +250,12 @@ proc draw_sc_int1 {} {
   set ystrap [expr {[sc_int1_y 0] - $half - 1.9}]
   set ypad [expr {$y0 - 1.5}]
   set xcentre [expr {([sc_int1_x 6] + [sc_int1_x 7]) / 2.0}]
-  foreach {net first last side} {VREFP 3 6 -1 VREFN 7 10 1} {
+  foreach {net first last side} {VREFP 1 4 -1 VREFN 9 12 1} {
     for {set i $first} {$i <= $last} {incr i} {
       sc_int1_strap [sc_int1_x $i] [sc_int1_y 0] [sc_int1_x $i] $ystrap
     }
-    sc_int1_strap [sc_int1_x $first] $ystrap [sc_int1_x $last] $ystrap
     set x [expr {$xcentre + $side * 22.63}]
+    sc_int1_strap [expr {min([sc_int1_x $first], $x)}] $ystrap [expr {max([sc_int1_x $last], $x)}] $ystrap
     sc_int1_strap $x $ystrap $x $ypad
     via metal6 $x $ypad 1.64
     via metal5 $x $ypad 2.0

@@ -110,18 +110,18 @@ C {lab_pin.sym} 990 170 0 0 {name=l69 lab=HOLD}
 C {lab_pin.sym} 990 230 0 0 {name=l70 lab=HOLDB}
 C {lab_pin.sym} 1010 170 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 1010 230 0 0 {name=l72 lab=VSS}
-T {Cs2 = 25 fF unit: 4.03 um square gives 24.4 fF of area and 0.6 fF of edge; top plate on the switched ota side} 0 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CS2P model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+T {Cs2, two 25 fF units (50 fF): 4.03 um square gives 24.4 fF of area and 0.6 fF of edge; top plate on the switched ota side. At 25 fF the switch charge at AIP and the drawn restore wiring of the ota carried about half of the input offset spread.} 0 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CS2P model=cap_cmim w=4.03e-6 l=4.03e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l73 lab=SBP}
 C {lab_pin.sym} 0 530 0 0 {name=l74 lab=SAP}
-C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CS2N model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CS2N model=cap_cmim w=4.03e-6 l=4.03e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 100 470 0 0 {name=l75 lab=SBN}
 C {lab_pin.sym} 100 530 0 0 {name=l76 lab=SAN}
-T {Cf, two Cs2 units (50 fF), so Cs2/Cf = 1/2 exactly} 300 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CFP model=cap_cmim w=4.03e-6 l=4.03e-6 m=2 spiceprefix=X}
+T {Cf, four units (100 fF), so Cs2/Cf = 1/2 exactly} 300 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CFP model=cap_cmim w=4.03e-6 l=4.03e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=l77 lab=AIP}
 C {lab_pin.sym} 300 530 0 0 {name=l78 lab=V2N}
-C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CFN model=cap_cmim w=4.03e-6 l=4.03e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CFN model=cap_cmim w=4.03e-6 l=4.03e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 400 470 0 0 {name=l79 lab=AIN}
 C {lab_pin.sym} 400 530 0 0 {name=l80 lab=V2P}
 T {wire loads} 600 460 0 0 0.3 0.3 {}

@@ -10,7 +10,7 @@ fixed hold.
 
 The loop has one amplifier. A passive switched-capacitor integrator, in which a 100 fF Cs shares
 its charge into a 4 pF Ci (Cs/Ci = 1/40), is the first integrator. A switched-capacitor
-integrator (Cs2 = 25 fF, Cf = 50 fF) around one inverter-based fully differential amplifier,
+integrator (Cs2 = 50 fF, Cf = 100 fF) around one inverter-based fully differential amplifier,
 with stacked PMOS-over-NMOS input pairs in weak inversion and its own common-mode feedback, is
 the second. The PMOS gates sit on the amplifier inputs at VCM. The NMOS gates sit at VREFN behind
 600 fF level-shift capacitors, whose charge a 12.5 fF switched capacitor restores from VCM and

@@ -3,8 +3,8 @@
 rico_dsm is a second-order, single-bit, discrete-time delta-sigma modulator on IHP SG13G2 for the
 diagnostics monitor of an optical transceiver. It runs at 1 MHz with an oversampling ratio of
 128, so its band is 3.9 kHz, and it draws about 1.3 uW. A passive switched-capacitor integrator
-(Cs = 100 fF into Ci = 4 pF) is followed by one switched-capacitor integrator (Cs2 = 25 fF,
-Cf = 50 fF) around an inverter-based fully differential amplifier, a StrongARM comparator and a
+(Cs = 100 fF into Ci = 4 pF) is followed by one switched-capacitor integrator (Cs2 = 50 fF,
+Cf = 100 fF) around an inverter-based fully differential amplifier, a StrongARM comparator and a
 one-bit DAC on the input capacitor. rico_decim, a sinc3 decimator by 128, turns the bit stream
 into 22-bit words.
 
