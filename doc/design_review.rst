@@ -254,10 +254,14 @@ simulator's own diagnostics.
      - The drawn wiring of the restore nodes and inner plates weighs the amplifier's mismatch
        1.66 times more at the input, so the offset misses 4 mV.
      - serious
-     - Restore switches beside the level-shift capacitors, short inner-plate straps, drawn
-       loads in the schematics.
-     - offset bench, 30 seeds on the drawn core; 1 mV sensitivity runs.
-     - no
+     - Cs moved into the ring's bottom row, so that the inner-plate straps are short (IPP
+       wiring 23.4 to 15.0 fF), and Cs2 and Cf doubled to 50 and 100 fF, so that the switched
+       wiring and switch charge weigh half as much. The ota's restore straps were not
+       redrawn, and the drawn loads are not in the schematics, because the sign-off LVS
+       refuses a capacitor that is not drawn (design notes, Offset of the drawn core).
+     - offset bench, 30 seeds on the drawn core; 1 mV sensitivity runs, by hand, in the
+       design notes.
+     - partly
    * - 23
      - The SR latch sat on the StrongARM outputs, so the comparator had 3 to 4 mV of
        hysteresis.
@@ -270,8 +274,8 @@ simulator's own diagnostics.
        flicker and restore noise.
      - moderate
      - Sampled term from .noise at the amplifier input, plus the in-band low-frequency term.
-     - model bench prints each noise term.
-     - no
+     - model bench prints each noise term and the SNDR over noise seeds 1 to 4.
+     - yes
    * - 25
      - On a fresh clone `make typ` found no layout, a missing PDK_ROOT gave a bare error, and
        the FFT reader took 0x10 as 16.
@@ -291,19 +295,21 @@ simulator's own diagnostics.
    * - 27
      - The decimator's constraints put BIT 200 ns after the edge, not 500 to 750 ns.
      - minor
-     - Constrain with the macro's pin timing.
-     - decim_flow.
-     - no
+     - Constrain with the macro's pin timing: BIT's input delay 500 to 750 ns.
+     - decim_flow (decim_setup_slack, decim_hold_slack, decim_route).
+     - yes
    * - 28
      - The model starts and decides differently from the circuit.
      - minor
-     - Model the first decisions and the comparator as built.
+     - The model starts with D = 1, decides before it updates, and keeps its state on a
+       tie; the comparator has no hysteresis to carry. The circuit's first decision after
+       release is metastable and is still listed.
      - model_agreement at every corner and input.
-     - no
+     - yes
    * - 29
      - Pairs of high-impedance nets are wired unevenly, which shifts the offset with no
        mismatch.
      - minor
-     - Route the pairs alike.
+     - Route the pairs alike. Not done: the offset with no mismatch is +0.11 mV at tt.
      - offset with no mismatch on the drawn core.
      - no

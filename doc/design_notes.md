@@ -528,16 +528,86 @@ AIP took 2.2 fF from P1 and AIN 2.1 fF from P2, while each had almost none from 
 clock. The channel now holds the clock tracks lowest, then VBN, then AIP and AIN, and the
 offset with no mismatch is -0.28 mV. Over 30 seeds (CI of commit 179a551) it reads -4.50 to
 +3.77 mV (mean -0.36 mV, sigma 1.38 mV) against a sigma of about 1.0 mV on the schematic, so
-the 4 mV row is missed. Why the spread grew on the drawn core was not found. In sc_int1 the largest unlike couplings are about 1 fF
+the 4 mV row is missed. Why the spread grew on the drawn core was not found then (see Gate-source
+sensitivity below). In sc_int1 the largest unlike couplings are about 1 fF
 (IPP to VIN 1.6 fF against IPN to VIP 0.4 fF), against Cs of 100 fF, and its error term stays
 below 4 uV.
 
 After the changes of Tolerance and cost and the 30 ns clock points, the sign-off run of the
-modulator configuration on the circuit of this change read -4.43 to +3.11 mV over 30 seeds
-(mean -0.22 mV, sigma 1.55 mV, mean and 3 sigma -4.86 to +4.42 mV); with no mismatch it read
--0.24 mV at tt with the points to 20 ns (Tolerance and cost, attempt 5). The review of the drawn core traced the larger spread to the wiring of the
-restore nodes and inner plates (Design review of rico_dsm, row 22); that repair is the next
-piece of work, and the row stays listed.
+modulator configuration (CI of commit 62469a6) read -4.43 to +3.11 mV over 30 seeds (mean
+-0.22 mV, sigma 1.55 mV, mean and 3 sigma -4.86 to +4.42 mV), so the 4 mV row was missed, and
+it was still missed in the CI run of commit 51cb7eb.
+
+### Gate-source sensitivity
+
+A 1 mV source in series with the gates of one side of a pair, with no mismatch anywhere, shows
+how much of the amplifier's own offset reaches the input. Each figure below is the offset with
+the source less the offset without it, from copies of the offset deck run by hand at tt with
+ngspice and the offset bench's fit.
+
+| Circuit | PMOS pair | NMOS pair | Offset with no source |
+|---|---|---|---|
+| schematic cells | -0.751 | -0.645 | +0.092 mV |
+| drawn cells of commit 51cb7eb | -1.284 | -1.087 | -0.260 mV |
+| the same, 50 fF restore capacitors | -1.322 | -1.122 | -0.425 mV |
+| commit 51cb7eb, every coupling to the restore nodes removed from the extraction | -0.892 | | |
+| the same, only the couplings to the PMOS-side restore node removed | -1.109 | | |
+| the same, only the couplings to the NMOS-side restore node removed | -1.069 | | |
+| 50 fF restore capacitors, couplings to the restore nodes removed | -0.885 | | |
+| 50 fF restore capacitors, couplings to IPP and IPN removed | -1.113 | | |
+| sc_int1 with Cs in the bottom row, ota of commit 51cb7eb | -1.210 | | -0.216 mV |
+
+The drawn cells weigh the amplifier's offset 1.7 times more than the schematic. Capacitance that
+is switched between a fixed node (VCM, VREFN) in one phase and AIP, AIN or GNP, GNN in the other
+carries Cp times the offset into the summing node every cycle, as a second Cs2 would. The drawn
+restore straps and the inner plates of Cs, which ran past the centre of the Ci array, are such
+capacitance. A larger restore capacitor does not help, because it is the wiring around it that
+is switched, not its own charge that is restored.
+
+### Split by block
+
+Eight seeds at tt, with mm_ok = 0 on every device outside the named group (copies of the offset
+deck run by hand, sc_int1 with Cs in the bottom row, Cs2 = 25 fF):
+
+| Mismatch only in | sigma of vos |
+|---|---|
+| the ota's two input pairs | 1.06 mV |
+| the ota's other devices | 0.18 mV |
+| outside the ota, mostly the sc_int2 switches | 0.96 mV |
+
+The same eight seeds with every device mismatched gave a sigma of 1.06 mV with Cs2 = 25 fF,
+0.63 mV with Cs2 = 50 fF and Cf = 100 fF, and 0.67 mV with the PMOS pair doubled as well. The
+PMOS pair was left as it is.
+
+### Attempts
+
+Each attempt is the offset bench over 30 seeds at tt (`signoff sim signoff/modulator.toml offset
+--corner tt`), from the circuit of commit abffa65 with the change named.
+
+1. Restore capacitors C8 and C9 of the ota raised from 12.5 to 50 fF: -4.57 to +3.08 mV, sigma
+   1.53 mV, mean and 3 sigma -4.99 to +4.20 mV. Missed, and reverted: the sensitivity table shows
+   why the capacitor itself does not matter.
+2. Cs+ and Cs- of sc_int1, with the holes where their top plates drop to metal4, moved from the
+   centre of the array into the bottom row of the ring, between the reference units, so that the
+   inner plates reach the switches in a short strap and no longer run past the Ci array. The
+   inner plates IPP and IPN then carry 15.0 fF of wiring, from 23.4 fF, and 3.1 fF of it to VSS,
+   from 10.7 fF. The four centre units are left empty, so Ci keeps its 40 units a side and its
+   common centroid. -4.06 to +2.36 mV, sigma 1.51 mV, mean and 3 sigma -4.84 to +4.25 mV, and
+   (1 - beta)/alpha fell from 1.51 to 1.43. Missed; kept.
+3. Cs2 and Cf doubled to 50 and 100 fF (g unchanged), on top of attempt 2: -2.30 to +2.12 mV,
+   sigma 1.07 mV, mean and 3 sigma -3.23 to +3.21 mV; with no mismatch +0.11 mV. The 4 mV row is
+   met, the plan's 3 mV aim narrowly missed, the 2 mV stretch missed. The referral factor
+   (1 - beta)/alpha rose to 1.68 (beta 0.9608, alpha 0.02329), but the switch charge and the
+   switched wiring now weigh half as much against Cs2. This departs from the plan's 25 and 50 fF.
+   The charge rows (ratio error at most 0.107 %), the amplifier rows (gain at least 36.9 dB at
+   ff_hot, phase margins 97.0 and 69.6 degrees) and the model's SNDR (57.2 dB at tt, noise
+   seeds 1 to 4, 119.6 uV in band) held on the same circuit.
+
+The ota's restore straps were not redrawn, and the pairs of high-impedance nets that the review
+found unlike (AIP and AIN to VBN, V2P and V2N to the tails, IPP to VIN against IPN to VIP) were
+not routed alike; both stay listed. The drawn wiring loads were not put into the schematics:
+the sign-off LVS of a drawn cell refuses a schematic that holds a capacitor which is not drawn,
+so the schematic runs still see no wiring.
 
 ## Mirror fingers in the drawn ota
 
@@ -573,8 +643,10 @@ hand. Extraction is capacitance only.
 
 sc_int1 (147.1 x 127.5 um) is a 14 by 9 grid of 8.11 um MIM units at a 9.91 um pitch. Ci+ and
 Ci- take whole columns in the order abba abba abba, so both centroids lie on the array centre.
-Cs+ and Cs- sit side by side at the centre, each beside a hole where its top plate drops to
-metal4; the holes replace two Ci+ units placed symmetrically. A ring of units surrounds the
+Cs+ and Cs- sit side by side in the middle of the ring's bottom row, each beside a hole where
+its top plate drops to metal4, with four reference units on either side, so that the inner
+plates reach the switches below in a short strap. The four centre units of the array are left
+empty, so that Ci keeps 40 units a side about the centre (Offset of the drawn core, attempt 2). A ring of units surrounds the
 array, and every Ci and ring unit has its bottom plate on one VSS sheet on metal5, which
 shields the top plates. The 24 switches sit in two mirrored rows below the array.
 
