@@ -89,6 +89,11 @@ let decide_ok = correct[1] * correct[3] * correct[5] * correct[7] * correct[9] *
 let decide_ok = decide_ok * correct[13] * correct[15] * correct[25] * correct[27] * correct[33] * correct[35]
 echo "decide_ok = $&decide_ok"
 
+* D and DB never high together, or the DAC would tie each plate of Cs to both references
+* A product above 0.25 is the only way both can stand above half VDD at once.
+let both_n = d_n * db_n
+meas tran d_both max both_n
+
 * find the smallest size above which every opposite decision is correct
 * A miss at 3 mV reports the 20 mV of the large steps.
 compose size values 0.25 0.5 1 2 3

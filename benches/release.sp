@@ -39,12 +39,17 @@ crdy rdy 0 50f
 bsel reference 0 v = v(xdut.selp) + v(xdut.seln) - v(vdd) / 2
 vfreq frequency 0 {fclk}
 
+* both DAC selects at once would tie each outer plate of Cs to VREFP and VREFN together;
+* a product above 0.25 is the only way both can stand above half VDD at once
+bboth both 0 v = v(xdut.selp) * v(xdut.seln) / (v(vdd) * v(vdd))
+
 * 20 cycles
-.save v(reference) v(frequency)
+.save v(reference) v(frequency) v(both)
 .tran 10n 20u 0 20n
 .control
 run
 meas tran t_reference when v(reference)=0 rise=1
 let hold_cycles = (t_reference - 2.3e-6) * v(frequency)[0]
 print hold_cycles
+meas tran sel_both max v(both)
 .endc

@@ -102,22 +102,25 @@ C {lab_pin.sym} 420 70 0 0 {name=l83 lab=qb}
 C {lab_pin.sym} 380 100 0 0 {name=l84 lab=HOLD}
 C {lab_pin.sym} 420 130 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 420 100 0 0 {name=l86 lab=VSS}
-C {nor2.sym} 600 -150 0 0 {name=x7}
-C {lab_pin.sym} 560 -160 0 0 {name=l73 lab=qb}
-C {lab_pin.sym} 560 -140 0 0 {name=l74 lab=HOLD}
+C {nor3.sym} 600 -150 0 0 {name=x7}
+C {lab_pin.sym} 560 -170 0 0 {name=l73 lab=qb}
+C {lab_pin.sym} 560 -150 0 0 {name=l74 lab=HOLD}
+C {lab_pin.sym} 560 -130 0 0 {name=l105 lab=DB}
 C {lab_pin.sym} 640 -150 0 0 {name=l75 lab=D}
 C {lab_pin.sym} 600 -180 0 0 {name=l76 lab=VDD}
 C {lab_pin.sym} 600 -120 0 0 {name=l77 lab=VSS}
-C {nor2.sym} 600 -50 0 0 {name=x8}
-C {lab_pin.sym} 560 -60 0 0 {name=l78 lab=q}
-C {lab_pin.sym} 560 -40 0 0 {name=l79 lab=HOLD}
+C {nor3.sym} 600 -50 0 0 {name=x8}
+C {lab_pin.sym} 560 -70 0 0 {name=l78 lab=q}
+C {lab_pin.sym} 560 -50 0 0 {name=l79 lab=HOLD}
+C {lab_pin.sym} 560 -30 0 0 {name=l100 lab=D}
+T {D and DB form a second NOR latch: each holds the other low, so they switch break-before-make, and an undecided StrongARM (q = qb = 0) keeps the last bit instead of D = DB = 1, which would raise both DAC selects} 560 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 -50 0 0 {name=l80 lab=DB}
 C {lab_pin.sym} 600 -80 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 600 -20 0 0 {name=l82 lab=VSS}
 T {20 fF MIM on each StrongARM output. It slows the regeneration to a rate the simulator's steps can follow, since a latch that flips inside one long step stops ngspice, and the decision still ends well before the DAC selects switch.} 360 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CRP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 270 0 0 {name=l90 lab=outp}
-C {lab_pin.sym} 400 330 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 400 270 0 0 {name=l101 lab=outp}
+C {lab_pin.sym} 400 330 0 0 {name=l102 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=CRN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 270 0 0 {name=l92 lab=outn}
-C {lab_pin.sym} 500 330 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 500 270 0 0 {name=l103 lab=outn}
+C {lab_pin.sym} 500 330 0 0 {name=l104 lab=VSS}

@@ -10,7 +10,7 @@ C {ipin.sym} -200 -160 0 0 {name=p3 lab=C}
 C {opin.sym} -160 -200 0 0 {name=p4 lab=Y}
 C {iopin.sym} -200 -140 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 -120 0 0 {name=p6 lab=VSS}
-T {series PMOS left at 0.3 um: every use wants a slow rise, and the stack leaks less} 160 -200 0 0 0.3 0.3 {}
+T {series PMOS left at 0.3 um: the stack leaks less, and no use needs a fast rise} 160 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -260 0 0 {name=M1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -260 0 0 {name=l2 lab=A}

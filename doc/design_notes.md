@@ -858,3 +858,30 @@ on 8 cores), and no run stopped. Every row was met: the non-overlap is 5.72 ns (
 hold is 9.21 to 9.22 cycles, the comparator decides 0.25 mV after an opposite decision at each
 corner, the CMFB phase margin is 62.9 deg at ff_cold, the gain 36.9 dB at ff_hot_wcs and the
 charge ratio error at most 0.139 % (ss_cold).
+
+## Break-before-make bit
+
+The NOR latch after the StrongARM drove D and DB each from one side alone (D from qb and HOLD,
+DB from q and HOLD). While a decision flipped the bit, the output that rose led the one that fell
+by a gate delay, and while the StrongARM was undecided (both outputs low, so q = qb = 0) D and DB
+stood high together. dac_ctrl then raised SELP and SELN at once whenever P2 was already high,
+which ties each outer plate of Cs to VREFP and VREFN together. In release runs on the circuit of
+commit 51cb7eb the first decision after a release was slow enough for that: SELP and SELN were
+high together for 0.3 ns at tt and 4.6 ns at ss_cold (Model, Start). On the circuit of commit
+eac5666 the same deck (release bench at tt, with D, DB, the selects and the StrongARM outputs
+saved, by hand) met V2 at -63 uV at the first decision, which was complete 3 ns after CKC rose,
+before P2; D and DB were both high for about 0.1 ns, and the selects never overlapped
+(sel_both 9.2e-5 at tt and 1.0e-4 at ss_cold with the old latch).
+
+The two output NORs now take three inputs each, the third being the other output (D from qb,
+HOLD and DB; DB from q, HOLD and D), so D and DB form a second NOR latch. Each holds the other
+low, so they switch break-before-make; an undecided StrongARM leaves q = qb = 0, which holds the
+last bit rather than raising both; and HOLD still forces both low and releases them from the
+preset state, D = 1. The two extra PMOS in series and two NMOS bring rico_dsm to 4 more devices.
+The comparator bench prints d_both, the largest product of D and DB over VDD squared (above 0.25
+only if both stand above half VDD at once), and the release bench prints sel_both, the same for
+SELP and SELN over the 20 cycles after a release. At tt (`signoff sim ... comparator release
+--corner tt`): d_both 0.0039 against 0.882 with the old latch, sel_both 9.5e-5, decisions after
+20 mV and 1 mV in 2.36 and 2.97 ns from CKC rising against 2.11 and 2.72 ns, and 0.25 mV still
+decided after an opposite decision. The planted fault d_both puts the old latch back and must
+fail the d_both row; the release row alone could not catch it on this circuit.
