@@ -124,3 +124,10 @@ C {lab_pin.sym} 400 330 0 0 {name=l102 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=CRN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 270 0 0 {name=l103 lab=outn}
 C {lab_pin.sym} 500 330 0 0 {name=l104 lab=VSS}
+T {2 fF wire load on q and qb, the gate load that the two-input NORs gave before the D and DB latch. Without it the SR latch flips inside one step and a 512-cycle run at tt, x = 0.5, stopped at 11.514 us.} 600 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CQ model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l106 lab=q}
+C {lab_pin.sym} 600 330 0 0 {name=l107 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=CQB model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 700 270 0 0 {name=l108 lab=qb}
+C {lab_pin.sym} 700 330 0 0 {name=l109 lab=VSS}

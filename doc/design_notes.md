@@ -885,3 +885,17 @@ SELP and SELN over the 20 cycles after a release. At tt (`signoff sim ... compar
 20 mV and 1 mV in 2.36 and 2.97 ns from CKC rising against 2.11 and 2.72 ns, and 0.25 mV still
 decided after an opposite decision. The planted fault d_both puts the old latch back and must
 fail the d_both row; the release row alone could not catch it on this circuit.
+
+With the second latch alone, the 512-cycle modulator runs at tt stopped with 'timestep too small'
+at 11.514 us for x = +0.5 and x = -0.5 (x = 0 ran). In the first decision after the release the
+SR latch flipped q and qb inside one 0.24 ns step: each three-input NOR loads q or qb with about
+1.3 fF less gate than the two two-input NORs did before, so the latch regenerated faster than the
+steps could follow. On the stopped deck, cut to 40 us and run by hand, 1, 2 and 5 fF on q and qb
+each ran through. The comparator now carries 2 fF on each of q and qb, the load the old gates
+gave (CQ and CQB, wire capacitors, no devices). With them (`signoff sim` on the circuit of this
+change) the three tt modulator runs reached their end (536 to 542 CPU-seconds, 307 to 311
+timepoints a cycle, density error at most 0.195 %FS), and the comparator and release benches
+met their rows at tt, ss_cold and ff_hot: d_both 0.0041 to 0.0046, sel_both 9.2e-5 to 9.9e-5,
+hold 9.214 to 9.224 cycles, 0.25 mV decided after an opposite decision, and the decisions after
+20 mV and 1 mV took 2.47 and 3.08 ns at tt, 3.64 and 4.98 ns at ss_cold and 1.99 and 2.53 ns at
+ff_hot from CKC rising.
