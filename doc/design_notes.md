@@ -833,6 +833,19 @@ each on the circuit of this change:
    318 against 264 to 277) but cut the Newton iterations a timepoint from 3.53 to 3.71 to 3.43
    to 3.57, and each 512-cycle run took 483 to 531 CPU-seconds against 518 to 579 (CI of commits
    f266e66 and 62469a6).
+10. Fewer clock points after each edge. Copies of the tt deck at x = +0.5, cut to 60 us and run
+   by hand with ngspice, one thread each, with the points every 2 ns to 30 ns (as now), every
+   3 ns to 30 ns, every 4 ns to 32 ns and every 5 ns to 30 ns, took 90.9, 91.5, 84.5 and
+   85.5 CPU-seconds, with 16386, 14161, 13260 and 12397 accepted timepoints and 59355, 57196,
+   53699 and 56632 Newton iterations. All four gave the same bits. Fewer points save steps but
+   not iterations in proportion, since the solver takes larger, harder steps between them: the
+   best, 4 ns, saves 7 % of a run at tt, and it was not tried at ss_cold and ff_hot, where the
+   2 ns to 30 ns rule was found (Why runs stop). Not taken.
+
+The CPU-seconds of a run depend on how many runs share the machine. The 60 us deck of attempt
+10 took 90.3 CPU-seconds alone, 90.9 with four runs at once and 98 to 109 (103 on average) with
+eight at once on this 8-core machine: CI runs `signoff run` with -j 8, which adds about 14 % to
+every figure against a 2-core machine that runs two at once.
 
 The clean-clone CI run of commit 62469a6 took 7885 CPU-seconds for the sign-off runs of both
 configurations (84 for the core, 7801 for the modulator; the nine 512-cycle runs 5167 of them),
