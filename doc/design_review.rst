@@ -303,8 +303,11 @@ simulator's own diagnostics.
      - minor
      - The model starts with D = 1, decides before it updates, and keeps its state on a
        tie; the comparator has no hysteresis to carry. The circuit's first decision after
-       release is metastable and is still listed.
-     - model_agreement at every corner and input.
+       release meets V2 on its parked level; D and DB are now a second NOR latch that
+       switches break-before-make, so an undecided StrongARM holds the preset bit and the
+       DAC never selects both references (design notes, Break-before-make bit).
+     - model_agreement at every corner and input; comparator bench row d_both with the
+       planted fault d_both; release bench row sel_both.
      - yes
    * - 29
      - Pairs of high-impedance nets are wired unevenly, which shifts the offset with no

@@ -420,6 +420,10 @@ by hand), so the model keeps its latch state on a tie and starts with D = 1. The
 follow a metastable decision, and you should expect its first bit to differ from the circuit's
 at some corners until the circuit makes that decision deterministic.
 
+Since then D and DB form a second NOR latch (Break-before-make bit): an undecided StrongARM
+leaves both of its outputs low, which now holds the preset D = 1 instead of raising D and DB
+together, and SELP and SELN no longer overlap in the first phase 2.
+
 The comparator bench decides every opposite step of 0.25 mV, its smallest, at every corner (on
 the circuit of commit 51cb7eb). V2 swings 13 to 15 mV rms and steps about 6 mV rms a cycle in the
 model at -6 dBFS, so the model carries no comparator hysteresis.
@@ -846,6 +850,14 @@ The CPU-seconds of a run depend on how many runs share the machine. The 60 us de
 10 took 90.3 CPU-seconds alone, 90.9 with four runs at once and 98 to 109 (103 on average) with
 eight at once on this 8-core machine: CI runs `signoff run` with -j 8, which adds about 14 % to
 every figure against a 2-core machine that runs two at once.
+
+Over a whole sign-off run the share is larger. The clean-clone CI run of commit a9db672, with
+-j 8, took 12214 CPU-seconds for the sign-off runs (128 for the core, 12086 for the modulator)
+and 1893 s for the whole CI run. Eight of its nine 512-cycle runs started together and took 902
+to 964 CPU-seconds each in 944 to 1012 s, where the same three tt runs had taken 536 to 542
+CPU-seconds with three at once (`signoff sim ... modulator --corner tt -j 3`, same circuit); the
+ninth, which ran beside the offset seeds only, took 772. The 30 offset seeds took 1122
+CPU-seconds and the three wake runs 1201. CI now runs at most four at once.
 
 The clean-clone CI run of commit 62469a6 took 7885 CPU-seconds for the sign-off runs of both
 configurations (84 for the core, 7801 for the modulator; the nine 512-cycle runs 5167 of them),
