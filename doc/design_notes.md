@@ -383,17 +383,20 @@ power at the input.
 
 The model bench prints each term in band and referred to the input, and takes the SNDR at
 -6 dBFS as the lowest over noise seeds 1 to 4. The table gives the model bench at each corner
-on commit 22959b9.
+in the clean-clone CI run of commit a9db672 (Cs2 = 50 fF and Cf = 100 fF since commit eac5666).
 
 | Term (uV in band at the input) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | kT/C of Cs | 36.0 | 31.7 | 39.3 |
-| kT/C of Cs2 | 114.8 | 109.5 | 127.1 |
-| Amplifier noise kept by Cs2 | 20.3 | 13.1 | 27.1 |
-| Flicker and restore noise | 62.8 | 60.3 | 75.5 |
-| Total | 137.2 | 129.6 | 155.4 |
-| SNDR over seeds 1 to 4 | 57.7 to 58.4 dB | 57.2 to 58.6 dB | 56.9 to 57.7 dB |
-| SNDR without noise | 59.6 dB | 60.6 dB | 59.4 dB |
+| kT/C of Cs2 | 89.5 | 83.1 | 98.6 |
+| Amplifier noise kept by Cs2 | 21.4 | 12.3 | 27.2 |
+| Flicker and restore noise | 67.6 | 64.1 | 79.1 |
+| Total | 119.6 | 110.3 | 135.1 |
+| SNDR over seeds 1 to 4 | 57.2 to 58.7 dB | 57.8 to 59.0 dB | 57.1 to 58.2 dB |
+| SNDR without noise | 60.8 dB | 60.7 dB | 60.6 dB |
+
+On commit 22959b9, with Cs2 = 25 fF and Cf = 50 fF, the kT/C of Cs2 was 114.8, 109.5 and
+127.1 uV and the total 137.2, 129.6 and 155.4 uV, for an SNDR of 56.9 to 58.6 dB.
 
 The earlier estimate referred the amplifier's whole output noise to Vi and counted it twice
 (2513 uV a cycle at tt), which held the SNDR at 51 to 54 dB.
@@ -431,18 +434,16 @@ model at -6 dBFS, so the model carries no comparator hysteresis.
 ### Agreement with the transistors
 
 The model is held to the transistors without noise, because the transistor transient carries
-none. The modulator bench at tt on commit 22959b9 gives these bit densities over 512 cycles.
+none. The modulator bench gives these bit densities over 512 cycles in the clean-clone CI run of
+commit a9db672, the transistors first and the model second.
 
-| x | Transistors | Model | Difference |
+| x | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -0.5 | 0.25195 | 0.24805 | 0.39 %FS |
-| 0 | 0.50000 | 0.50000 | 0 |
-| +0.5 | 0.75000 | 0.75000 | 0 |
+| -0.5 | 0.25000, 0.25000 | 0.25195, 0.25000 | 0.25195, 0.25000 |
+| 0 | 0.50000, 0.50000 | 0.50195, 0.50000 | 0.50000, 0.50000 |
+| +0.5 | 0.74805, 0.75195 | 0.75000, 0.75000 | 0.75000, 0.75195 |
 
-The ss_cold and ff_hot transistor runs were not repeated for this change. The noise-free model
-now counts 130, 255 and 383 ones at ss_cold and 128, 256 and 385 at ff_hot (x = -0.5, 0, +0.5).
-Against the transistor counts implied by the sign-off run of commit 62469a6 (its density errors
-and model differences, with the earlier model's counts), that is at most 2 bits, or 0.39 %FS.
+The largest difference is 2 bits, 0.39 %FS at tt and x = +0.5, against the 0.5 %FS row.
 
 The first fit deck stepped the input a quarter into phase 1. At ss_cold the input gates then
 had only 250 ns to settle the step, so the fit left a residual of 84 uV (1.4 uV at tt) and
@@ -609,9 +610,15 @@ Each attempt is the offset bench over 30 seeds at tt (`signoff sim signoff/modul
 
 The ota's restore straps were not redrawn, and the pairs of high-impedance nets that the review
 found unlike (AIP and AIN to VBN, V2P and V2N to the tails, IPP to VIN against IPN to VIP) were
-not routed alike; both stay listed. The drawn wiring loads were not put into the schematics:
-the sign-off LVS of a drawn cell refuses a schematic that holds a capacitor which is not drawn,
-so the schematic runs still see no wiring.
+not routed alike; the pairs are listed in signoff/pending (route_pairs). The drawn wiring loads
+were not put into the schematics: the sign-off LVS of a drawn cell refuses a schematic that
+holds a capacitor which is not drawn, so the schematic runs still see no wiring (listed as
+schematic_loads).
+
+The sign-off run of the modulator configuration in the clean-clone CI run of commit a9db672,
+on the circuit of attempts 2 and 3 with the comparator of Break-before-make bit, read -2.30 to
++2.12 mV over the 30 seeds at tt (mean -0.013 mV, sigma 1.073 mV, mean and 3 sigma -3.23 to
++3.21 mV): the 4 mV row is met, and the 2 mV stretch is missed and listed.
 
 ## Mirror fingers in the drawn ota
 
@@ -845,6 +852,20 @@ each on the circuit of this change:
    not iterations in proportion, since the solver takes larger, harder steps between them: the
    best, 4 ns, saves 7 % of a run at tt, and it was not tried at ss_cold and ff_hot, where the
    2 ns to 30 ns rule was found (Why runs stop). Not taken.
+11. The points every 4 ns to 32 ns in the modulator bench alone, at every corner
+   (`signoff sim signoff/modulator.toml modulator -j 9` on a copy of commit dd7227e with only the
+   clock source changed). Eight of the nine 512-cycle runs stopped with 'timestep too small' at
+   VREFP, 7 to 15 ns after a falling CLK edge: at 20.507, 244.507 and 20.507 us at ff_hot
+   (x = -0.5, 0, +0.5), at 38.514, 119.514 and 256.515 us at ss_cold and at 310.511 and 250.511 us
+   at tt (x = 0, +0.5), all beyond the 60 us of attempt 10. The ninth (tt, x = -0.5) was ended
+   at 7 minutes, once the others had stopped. The points every 2 ns stay in every bench.
+12. The offset deck at reltol = 5e-4 (`signoff sim signoff/modulator.toml offset --corner tt -j 8`
+   on a copy of commit dd7227e with only the deck's .option line changed, against the same
+   command on the commit itself). The 30 seeds took 782 CPU-seconds against 1033, 24 % less, and
+   the mean and 3 sigma read -3.24 to +3.19 mV against -3.23 to +3.21 mV. Seed by seed the offset
+   moved by up to 0.17 mV (seed 5: -0.516 against -0.351 mV; seed 20: 0.580 against 0.730 mV),
+   more than a tenth of the row's 0.77 mV margin, where the offset with no mismatch had moved by
+   0.003 mV (attempt 5). The offset deck stays at reltol = 1e-4.
 
 The CPU-seconds of a run depend on how many runs share the machine. The 60 us deck of attempt
 10 took 90.3 CPU-seconds alone, 90.9 with four runs at once and 98 to 109 (103 on average) with
@@ -854,10 +875,18 @@ every figure against a 2-core machine that runs two at once.
 Over a whole sign-off run the share is larger. The clean-clone CI run of commit a9db672, with
 -j 8, took 12214 CPU-seconds for the sign-off runs (128 for the core, 12086 for the modulator)
 and 1893 s for the whole CI run. Eight of its nine 512-cycle runs started together and took 902
-to 964 CPU-seconds each in 944 to 1012 s, where the same three tt runs had taken 536 to 542
-CPU-seconds with three at once (`signoff sim ... modulator --corner tt -j 3`, same circuit); the
-ninth, which ran beside the offset seeds only, took 772. The 30 offset seeds took 1122
-CPU-seconds and the three wake runs 1201. CI now runs at most four at once.
+to 964 CPU-seconds each in 944 to 1012 s; the ninth, which ran beside the offset seeds only,
+took 772. The 30 offset seeds took 1122 CPU-seconds and the three wake runs 1201. The CI run of
+commit dd7227e on the same machine, with -j 4, took 747 to 778 CPU-seconds for each tt run
+before that machine was shut down; the run did not finish and its log is lost. CI now runs at
+most four at once.
+
+CPU-seconds compare only on one machine. On the machine of an earlier session the three tt runs
+took 536 to 542 CPU-seconds with three at once; on the machine of this change, with
+`signoff sim signoff/modulator.toml modulator --corner tt -j 3` on commit dd7227e, they took
+690, 695 and 710 CPU-seconds (307 to 311 timepoints a cycle, 3.40 to 3.41 Newton iterations a
+timepoint, each run's 32-cycle loop run for the model 30 to 31 more), 2204 CPU-seconds for the
+bench in 746 s.
 
 The clean-clone CI run of commit 62469a6 took 7885 CPU-seconds for the sign-off runs of both
 configurations (84 for the core, 7801 for the modulator; the nine 512-cycle runs 5167 of them),
