@@ -50,41 +50,44 @@ on a rising CLK edge, and the first decision follows half a cycle later.
 
 ## Results
 
-The figures below come from `signoff run signoff/modulator.toml -j 8` of commit 62469a6 in a
-clean clone on 2026-12-24 (CI's script: 1250 s for the whole CI run on 8 cores, and 7885
-CPU-seconds for the sign-off runs of both configurations). sc_int1 and ota are simulated from
-their extracted layouts, the other cells from their schematics. `doc/datasheet.md` gives every
-row with its view.
+The figures below come from `signoff run signoff/modulator.toml -j 4` of commit 63197ac in a
+clean clone on 2026-12-25 (CI's script, with an empty HOME: 2602 s for the whole CI run on 8
+cores with four runs at once, and 10166 CPU-seconds for the sign-off runs of both
+configurations, 98 for the core and 10068 for the modulator). Both configurations end SIGNOFF
+PASS. sc_int1 and ota are simulated from their extracted layouts, the other cells from their
+schematics. `doc/datasheet.md` gives every row with its view.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.20, 0, 0 | 0.20, 0, 0.20 | 0.20, 0, 0 |
-| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.33, 1.34, 1.33 uW | | |
-| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -4.86 to +4.42 mV (missed) | | |
+| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0, 0, 0.20 | 0.20, 0.20, 0 | 0.20, 0, 0 |
+| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.33, 1.35, 1.34 uW | | |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -3.23 to +3.21 mV | | |
 | Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB |
-| Phase margin, differential loop | 60 deg | 111 deg | 108 deg | 116 deg |
-| Phase margin, CMFB loop | 60 deg | 68 deg | 74 deg | 65 deg |
+| Phase margin, differential loop | 60 deg | 98.6 deg | 97.0 deg | 101.3 deg |
+| Phase margin, CMFB loop | 60 deg | 72.1 deg | 78.6 deg | 69.6 deg |
 | gm/Id of the NMOS and PMOS input pairs | 20 per volt | 25.9, 30.3 | 33.3, 39.4 | 21.6, 25.0 |
-| Power-down current | 100 nA | | | 46.6 nA |
+| Power-down current | 100 nA | | | 45.7 nA |
 | Wake-up time | 20 us | 9.2 us | 9.2 us | 9.2 us |
-| Density step after wake-up | 1 %FS | 0.39 %FS | 0.39 %FS | 0.39 %FS |
-| Input to reference charge weight, error | 0.2 % | 0.039 % | 0.139 % | 0.030 % |
+| Density step after wake-up | 1 %FS | 0 | 0 | 0.39 %FS |
+| Input to reference charge weight, error | 0.2 % | 0.026 % | 0.107 % | 0.013 % |
 | Cycles from PD falling to the first reference connection | 8 to 10 | 9.22 | 9.22 | 9.21 |
 | Non-overlap of P1 and P2, both ways | 5 to 30 ns | 8.6, 9.1 ns | 10.3, 10.9 ns | 7.5, 7.9 ns |
 | Smallest input decided after the opposite decision | 1 mV | 0.25 mV | 0.25 mV | 0.25 mV |
-| SNDR at -6 dBFS, model | 48 dB | 53.0 dB | 53.1 dB | 51.0 dB |
-| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0.39, 0, 0.39 %FS | 0.20, 0.20, 0.39 %FS | 0.20, 0, 0.20 %FS |
+| D and DB both high, largest product over VDD squared | 0.25 | 0.0041 | 0.0045 | 0.0046 |
+| SELP and SELN both high after a release, largest product over VDD squared | 0.25 | 0.00010 | 0.00010 | 0.00009 |
+| SNDR at -6 dBFS, model | 48 dB | 57.2 dB | 57.8 dB | 57.1 dB |
+| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0, 0, 0.39 %FS | 0.20, 0.20, 0 %FS | 0.20, 0, 0.20 %FS |
 | Decimator testbench failures, unknown outputs after reset | 0 | 0, 0 | | |
-| Decimator setup and hold slack, routing violations | 0 ns, 0 | 791 ns, 0.093 ns, 0 | | |
+| Decimator setup and hold slack, routing violations | 0 ns, 0 | 241 ns, 0.096 ns, 0 | | |
 
 Every run of every bench reached its end at every corner. Every bench drives CLK from a PWL
 source with a point a tenth into each edge and points every 2 ns for 30 ns after it, and no
-bench reruns a stopped run (design notes, Why runs stop). The offset is missed on the drawn core
-(it was met at -2.83 to +3.25 mV on the schematic in the CI run of commit 7e13688), and the offset stretch of 2 mV and the SNDR
-stretch of 54 dB are missed; with the device count of the plan's simulation budget they are
-listed in `signoff/pending`, which CI prints. The planted faults (the loop released one cycle
-after PD falls, the DAC's sense reversed, valid raised on the second word) are each caught by
-their row.
+bench reruns a stopped run (design notes, Why runs stop). The SNDR stretch of 54 dB is met. The
+offset stretch of 2 mV is missed and printed; it is listed in `signoff/pending`, which CI prints,
+with the sign-off runs' 10166 CPU-seconds against the plan's 9000, the device count of the
+plan's simulation budget and the repairs of the design review not done yet. The planted faults
+(the loop released as PD falls, D and DB taken from the latch alone, the DAC's sense reversed,
+valid raised one word early) are each caught by their row.
 
 ## Using it
 
@@ -133,18 +136,19 @@ vertical centre line.
 
 | Cell | Size | Area | Wiring capacitance |
 |---|---|---|---|
-| sc_int1 | 147.1 x 127.5 um | 18766 um2 | 410 fF |
+| sc_int1 | 147.1 x 127.5 um | 18766 um2 | 374 fF |
 | ota | 76.0 x 59.1 um | 4491 um2 | 290 fF |
 
-The rows on the extracted core, from the clean-clone CI run of commit 62469a6
+The wiring capacitance is the sum of the capacitors in Magic's extraction of each cell in the
+same CI run. The rows on the extracted core, from the clean-clone CI run of commit 63197ac
 (`signoff run signoff/core.toml`, SIGNOFF PASS):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB |
-| Phase margin, differential loop | 60 deg | 111 deg | 108 deg | 116 deg |
-| Phase margin, CMFB loop | 60 deg | 68 deg | 74 deg | 65 deg |
-| Input to reference charge weight, error | 0.2 % | 0.039 % | 0.139 % | 0.030 % |
+| Phase margin, differential loop | 60 deg | 98.6 deg | 97.0 deg | 101.3 deg |
+| Phase margin, CMFB loop | 60 deg | 72.1 deg | 78.6 deg | 69.6 deg |
+| Input to reference charge weight, error | 0.2 % | 0.026 % | 0.107 % | 0.013 % |
 
 DRC and LVS pass with no error on both cells, and the planted layout fault (one Ci- unit
 strapped to the Ci+ side) fails LVS of sc_int1 as it must.

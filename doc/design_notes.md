@@ -383,7 +383,8 @@ power at the input.
 
 The model bench prints each term in band and referred to the input, and takes the SNDR at
 -6 dBFS as the lowest over noise seeds 1 to 4. The table gives the model bench at each corner
-in the clean-clone CI run of commit a9db672 (Cs2 = 50 fF and Cf = 100 fF since commit eac5666).
+in the clean-clone CI runs of commits a9db672 and 63197ac, which read the same (Cs2 = 50 fF and
+Cf = 100 fF since commit eac5666).
 
 | Term (uV in band at the input) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -887,6 +888,16 @@ took 536 to 542 CPU-seconds with three at once; on the machine of this change, w
 690, 695 and 710 CPU-seconds (307 to 311 timepoints a cycle, 3.40 to 3.41 Newton iterations a
 timepoint, each run's 32-cycle loop run for the model 30 to 31 more), 2204 CPU-seconds for the
 bench in 746 s.
+
+The clean-clone CI run of commit 63197ac, with -j 4 and an empty HOME on that machine, took
+10166 CPU-seconds for the sign-off runs (98 for the core, 10068 for the modulator) and 2602 s
+for the whole CI run, and both configurations ended SIGNOFF PASS. Its nine 512-cycle runs took
+694 to 758 CPU-seconds each (307 to 319 timepoints a cycle, 3.40 to 3.54 Newton iterations a
+timepoint); ngspice reported 6814 CPU-seconds for the modulator bench with its loop runs, 1012
+for the 30 offset seeds, 1054 for the three wake runs, 89 for the model's loop runs, 86 for the
+logic and 17 for the comparator. The 10166 CPU-seconds miss the plan's 9000 and stay listed in
+signoff/pending (sim_cost); on 2 cores they are at least 5083 s of CI's 120 minutes (worked
+out, not run).
 
 The clean-clone CI run of commit 62469a6 took 7885 CPU-seconds for the sign-off runs of both
 configurations (84 for the core, 7801 for the modulator; the nine 512-cycle runs 5167 of them),
