@@ -313,6 +313,8 @@ simulator's own diagnostics.
      - Pairs of high-impedance nets are wired unevenly, which shifts the offset with no
        mismatch.
      - minor
-     - Route the pairs alike. Not done: the offset with no mismatch is +0.11 mV at tt.
+     - Route the pairs alike. The ota's three pairs now read within 0.08 fF of each other
+       (design notes, Pairs of nets in the drawn ota); the IPP and VIN pair of sc_int1 is not
+       routed alike. The offset with no mismatch is +0.10 mV at tt before and after.
      - offset with no mismatch on the drawn core.
-     - no
+     - in part

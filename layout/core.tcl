@@ -463,9 +463,12 @@ proc draw_ota {} {
   set tracks(0) {PDB VBN PD}
   set tracks(1) {cmtail PDB VSS sensen sensep VDD cmfb}
   set tracks(2) {VCM V2N V2P GNP GNN}
-  set tracks(3) {V2N V2P ntail VSS VREFN GNP GNN RBP RBN AIP AIN}
-  set tracks(4) {P1 HOLD P2 VBN AIP AIN}
-  set tracks(5) {V2N V2P ptail VDD PDB cmfb VCM AIP AIN RTP RTN RBP RBN}
+  # A name ending in .2 is a second track of that net, which gives the other net of a pair the
+  # same neighbour: the tail below V2N matches the tail above V2P, and VBN above AIN matches VBN
+  # below AIP (Design review of rico_dsm, row 29).
+  set tracks(3) {ntail.2 V2N V2P ntail VSS VREFN GNP GNN RBP RBN AIP AIN}
+  set tracks(4) {P1 HOLD P2 VBN AIP AIN VBN.2}
+  set tracks(5) {ptail.2 V2N V2P ptail VDD PDB cmfb VCM AIP AIN RTP RTN RBP RBN}
   set tracks(6) {PD PDB cmfb P1B P2B HOLDB}
   set pitch 0.7
   set margin 1.0
@@ -676,6 +679,42 @@ proc draw_ota {} {
       via via3 $trunk($net) $yt 0.2
       lappend ys($net) $yt
     }
+  }
+  # Draw each second track over the mirror image of the span where the partner's track runs
+  # beside the net's first track, so that both nets of the pair run beside the net equally far.
+  # A second track at the channel's bottom also sees the drops and contacts of the row below, so
+  # it keeps only the share of that span, from its outer end, at which the extraction read the
+  # pair alike (design notes, Pairs of nets in the drawn ota).
+  # Tie it by a via2 wherever a drop of the net crosses it, or by a via3 to the net's trunk.
+  set second {3 ntail V2P 0.7 4 VBN AIP 1.0 5 ptail V2P 0.5}
+  foreach {ch net partner keep} $second {
+    set span {}
+    foreach name [list $net $partner] {
+      set xs $ota(xs,$ch,$name)
+      if {[info exists trunk($name)]} { lappend xs $trunk($name) }
+      lappend span [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+    lassign $span a1 a2 b1 b2
+    set x1 [expr {-min($a2, $b2)}]
+    set x2 [expr {-max($a1, $b1)}]
+    set x2 [expr {$x1 + $keep * ($x2 - $x1)}]
+    set ys2 $ota(track,$ch,$net.2)
+    set tied 0
+    foreach drop $ota(m2,$ch) {
+      lassign $drop dnet x ya yb
+      if {$dnet eq $net && $ya <= $ys2 && $ys2 <= $yb && $x >= $x1 && $x <= $x2} {
+        via via2 $x $ys2 0.2
+        incr tied
+      }
+    }
+    if {[info exists trunk($net)] && $trunk($net) >= $x1 && $trunk($net) <= $x2} {
+      via via3 $trunk($net) $ys2 0.2
+      lappend ys($net) $ys2
+      incr tied
+    }
+    if {$tied == 0} { error "ota: the second $net track in channel $ch is tied to nothing" }
+    hw metal3 $ys2 $x1 $x2
+    puts "ota: second $net track in channel $ch from $x1 to $x2 um, $tied ties"
   }
   foreach net [array names trunk] {
     set y1 [tcl::mathfunc::min {*}$ys($net)]

@@ -132,7 +132,8 @@ In sc_int1, Ci+ and Ci- take whole columns of 8.11 um MIM units in the order abb
 Cs+ and Cs- sit at the centre, and a ring of units surrounds the array. Eight units of the
 ring's bottom row decouple VREFP and VREFN, and the rest are dummies on VSS. In ota, both input
 pairs are interleaved in common centroid with dummies, and the cell is mirrored about its
-vertical centre line.
+vertical centre line. Where one net of a pair runs beside a shared net (AIP beside VBN, V2P beside
+the tails), a second track of the shared net runs beside the other net of the pair.
 
 | Cell | Size | Area | Wiring capacitance |
 |---|---|---|---|

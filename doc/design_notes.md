@@ -609,17 +609,45 @@ Each attempt is the offset bench over 30 seeds at tt (`signoff sim signoff/modul
    ff_hot, phase margins 97.0 and 69.6 degrees) and the model's SNDR (57.2 dB at tt, noise
    seeds 1 to 4, 119.6 uV in band) held on the same circuit.
 
-The ota's restore straps were not redrawn, and the pairs of high-impedance nets that the review
-found unlike (AIP and AIN to VBN, V2P and V2N to the tails, IPP to VIN against IPN to VIP) were
-not routed alike; the pairs are listed in signoff/pending (route_pairs). The drawn wiring loads
-were not put into the schematics: the sign-off LVS of a drawn cell refuses a schematic that
-holds a capacitor which is not drawn, so the schematic runs still see no wiring (listed as
-schematic_loads).
+The ota's restore straps were not redrawn. The drawn wiring loads were not put into the
+schematics: the sign-off LVS of a drawn cell refuses a schematic that holds a capacitor which
+is not drawn, so the schematic runs still see no wiring (listed as schematic_loads).
 
 The sign-off run of the modulator configuration in the clean-clone CI run of commit a9db672,
 on the circuit of attempts 2 and 3 with the comparator of Break-before-make bit, read -2.30 to
 +2.12 mV over the 30 seeds at tt (mean -0.013 mV, sigma 1.073 mV, mean and 3 sigma -3.23 to
 +3.21 mV): the 4 mV row is met, and the 2 mV stretch is missed and listed.
+
+## Pairs of nets in the drawn ota
+
+In the drawn ota, AIP ran beside VBN in channel 4 and AIN did not, and V2P ran beside the NMOS
+and PMOS tails in channels 3 and 5 and V2N did not (Design review of rico_dsm, row 29). Each of
+those channels now holds a second track of the shared net on the other side of the pair: VBN
+above AIN in channel 4, and ntail and ptail below V2N in channels 3 and 5. Each second track runs over the
+mirror image of the span where the partner's track runs beside the net's own track, tied to the
+net by a via2 on a drop of the net or a via3 on its trunk. A second track at the bottom of a
+channel also sees the contacts and drops of the row below, so the ntail and ptail tracks keep
+0.7 and 0.5 of that span, the lengths at which the extraction read the pairs alike. The ota
+grows from 76.0 x 59.1 um to 76.0 x 61.2 um. Magic's extraction of `make layout`, coupling of
+each net of a pair to the shared net:
+
+| Pair | Before | After |
+|---|---|---|
+| AIP to VBN, AIN to VBN | 1.524, 0.183 fF | 1.786, 1.714 fF |
+| V2P to ntail, V2N to ntail | 1.218, 0.390 fF | 1.220, 1.216 fF |
+| V2P to ptail, V2N to ptail | 3.412, 2.337 fF | 3.499, 3.458 fF |
+
+With the whole span, the second tracks read V2N to ntail 1.560 fF against 1.250 and V2N to ptail
+4.494 fF against 3.564. The offset with no mismatch at tt (`signoff sim signoff/modulator.toml
+offset --corner tt --samples 0`) reads +0.101 mV against +0.098 mV before, so these couplings
+were not what sets it. Over 30 seeds at tt it reads -1.73 to +2.13 mV (sigma 1.09 mV, mean and
+3 sigma -3.16 to +3.39 mV) against -2.30 to +2.12 mV (sigma 1.07 mV); the extraction lists the
+devices in another order, so each seed draws its mismatch in another order too.
+
+The first integrator's pair is not routed alike: the Ci- bus reaches its drop through the
+channel between Cs+ and Cs- on the array's axis, and couples 0.86 fF to IPP, where no Ci+ wire
+comes near IPN (signoff's extraction of the CI run of commit 63197ac). It stays listed
+(route_pairs).
 
 ## Mirror fingers in the drawn ota
 
