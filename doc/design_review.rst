@@ -289,8 +289,8 @@ simulator's own diagnostics.
      - serious
      - No reruns, a shorter wake bench, reltol = 5e-4 once the wake counter's latch nodes were
        loaded, the drawn ota's fingers merged, and 32-cycle offset and model loop runs.
-     - CI prints each part's time and the CPU-seconds of the sign-off runs: 10166 in the CI run of
-       commit 63197ac, four runs at once on 8 cores, above the plan's 9000 and listed as sim_cost.
+     - CI prints each part's time and the CPU-seconds of the sign-off runs: 10422 in the CI run of
+       commit 4faa593, four runs at once on 8 cores, above the plan's 9000 and listed as sim_cost.
      - yes, the figure missed
    * - 27
      - The decimator's constraints put BIT 200 ns after the edge, not 500 to 750 ns.

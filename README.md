@@ -50,33 +50,33 @@ on a rising CLK edge, and the first decision follows half a cycle later.
 
 ## Results
 
-The figures below come from `signoff run signoff/modulator.toml -j 4` of commit 63197ac in a
-clean clone on 2026-12-25 (CI's script, with an empty HOME: 2602 s for the whole CI run on 8
-cores with four runs at once, and 10166 CPU-seconds for the sign-off runs of both
-configurations, 98 for the core and 10068 for the modulator). Both configurations end SIGNOFF
+The figures below come from `signoff run signoff/modulator.toml -j 4` of commit 4faa593 in a
+clean clone on 2026-12-25 (CI's script, with an empty HOME: 2675 s for the whole CI run on 8
+cores with four runs at once, and 10422 CPU-seconds for the sign-off runs of both
+configurations, 102 for the core and 10320 for the modulator). Both configurations end SIGNOFF
 PASS. sc_int1 and ota are simulated from their extracted layouts, the other cells from their
 schematics. `doc/datasheet.md` gives every row with its view.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0, 0, 0.20 | 0.20, 0.20, 0 | 0.20, 0, 0 |
-| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.33, 1.35, 1.34 uW | | |
-| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -3.23 to +3.21 mV | | |
+| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.20, 0.20, 0.20 | 0.20, 0, 0 | 0.20, 0.20, 0 |
+| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.33, 1.34, 1.33 uW | | |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -3.16 to +3.39 mV | | |
 | Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB |
-| Phase margin, differential loop | 60 deg | 98.6 deg | 97.0 deg | 101.3 deg |
-| Phase margin, CMFB loop | 60 deg | 72.1 deg | 78.6 deg | 69.6 deg |
+| Phase margin, differential loop | 60 deg | 98.7 deg | 97.1 deg | 101.4 deg |
+| Phase margin, CMFB loop | 60 deg | 72.5 deg | 78.9 deg | 70.0 deg |
 | gm/Id of the NMOS and PMOS input pairs | 20 per volt | 25.9, 30.3 | 33.3, 39.4 | 21.6, 25.0 |
 | Power-down current | 100 nA | | | 45.7 nA |
 | Wake-up time | 20 us | 9.2 us | 9.2 us | 9.2 us |
-| Density step after wake-up | 1 %FS | 0 | 0 | 0.39 %FS |
+| Density step after wake-up | 1 %FS | 0 | 0 | 0 |
 | Input to reference charge weight, error | 0.2 % | 0.026 % | 0.107 % | 0.013 % |
 | Cycles from PD falling to the first reference connection | 8 to 10 | 9.22 | 9.22 | 9.21 |
 | Non-overlap of P1 and P2, both ways | 5 to 30 ns | 8.6, 9.1 ns | 10.3, 10.9 ns | 7.5, 7.9 ns |
 | Smallest input decided after the opposite decision | 1 mV | 0.25 mV | 0.25 mV | 0.25 mV |
 | D and DB both high, largest product over VDD squared | 0.25 | 0.0041 | 0.0045 | 0.0046 |
-| SELP and SELN both high after a release, largest product over VDD squared | 0.25 | 0.00010 | 0.00010 | 0.00009 |
-| SNDR at -6 dBFS, model | 48 dB | 57.2 dB | 57.8 dB | 57.1 dB |
-| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0, 0, 0.39 %FS | 0.20, 0.20, 0 %FS | 0.20, 0, 0.20 %FS |
+| SELP and SELN both high after a release, largest product over VDD squared | 0.25 | 0.00009 | 0.00010 | 0.00009 |
+| SNDR at -6 dBFS, model | 48 dB | 57.7 dB | 58.4 dB | 56.9 dB |
+| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0.20, 0.20, 0.20 %FS | 0.20, 0, 0 %FS | 0.20, 0.20, 0 %FS |
 | Decimator testbench failures, unknown outputs after reset | 0 | 0, 0 | | |
 | Decimator setup and hold slack, routing violations | 0 ns, 0 | 241 ns, 0.096 ns, 0 | | |
 
@@ -84,7 +84,7 @@ Every run of every bench reached its end at every corner. Every bench drives CLK
 source with a point a tenth into each edge and points every 2 ns for 30 ns after it, and no
 bench reruns a stopped run (design notes, Why runs stop). The SNDR stretch of 54 dB is met. The
 offset stretch of 2 mV is missed and printed; it is listed in `signoff/pending`, which CI prints,
-with the sign-off runs' 10166 CPU-seconds against the plan's 9000, the device count of the
+with the sign-off runs' 10422 CPU-seconds against the plan's 9000, the device count of the
 plan's simulation budget and the repairs of the design review not done yet. The planted faults
 (the loop released as PD falls, D and DB taken from the latch alone, the DAC's sense reversed,
 valid raised one word early) are each caught by their row.
@@ -138,17 +138,17 @@ the tails), a second track of the shared net runs beside the other net of the pa
 | Cell | Size | Area | Wiring capacitance |
 |---|---|---|---|
 | sc_int1 | 147.1 x 127.5 um | 18766 um2 | 374 fF |
-| ota | 76.0 x 59.1 um | 4491 um2 | 290 fF |
+| ota | 76.0 x 61.2 um | 4650 um2 | 296 fF |
 
 The wiring capacitance is the sum of the capacitors in Magic's extraction of each cell in the
-same CI run. The rows on the extracted core, from the clean-clone CI run of commit 63197ac
+same CI run. The rows on the extracted core, from the clean-clone CI run of commit 4faa593
 (`signoff run signoff/core.toml`, SIGNOFF PASS):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB |
-| Phase margin, differential loop | 60 deg | 98.6 deg | 97.0 deg | 101.3 deg |
-| Phase margin, CMFB loop | 60 deg | 72.1 deg | 78.6 deg | 69.6 deg |
+| Phase margin, differential loop | 60 deg | 98.7 deg | 97.1 deg | 101.4 deg |
+| Phase margin, CMFB loop | 60 deg | 72.5 deg | 78.9 deg | 70.0 deg |
 | Input to reference charge weight, error | 0.2 % | 0.026 % | 0.107 % | 0.013 % |
 
 DRC and LVS pass with no error on both cells, and the planted layout fault (one Ci- unit

@@ -40,25 +40,25 @@ on the rising edge, as rico_decim does.
 
 ## Figures
 
-The figures come from `signoff run signoff/modulator.toml -j 4` of commit 63197ac in a clean
-clone (CI's script, 2602 s for the whole CI run on 8 cores, SIGNOFF PASS). sc_int1 and ota are
+The figures come from `signoff run signoff/modulator.toml -j 4` of commit 4faa593 in a clean
+clone (CI's script, 2675 s for the whole CI run on 8 cores, SIGNOFF PASS). sc_int1 and ota are
 simulated from their extracted layouts (view: extracted), the other cells from their
 schematics. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot
 (1.32 V, 85 C, fast passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0, 0, 0.20 | 0.20, 0.20, 0 | 0.20, 0, 0 | extracted |
-| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.33, 1.35, 1.34 uW | | | extracted |
-| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -3.23 to +3.21 mV | | | extracted |
+| Bit density error over 512 cycles, x = -0.5, 0, +0.5 | 1 %FS | 0.20, 0.20, 0.20 | 0.20, 0, 0 | 0.20, 0.20, 0 | extracted |
+| Active power, x = -0.5, 0, +0.5 | 10 uW | 1.33, 1.34, 1.33 uW | | | extracted |
+| Input offset, mean and 3 sigma, 30 seeds | 4 mV | -3.16 to +3.39 mV | | | extracted |
 | Amplifier DC gain | 36 dB | 40.2 dB | 42.4 dB | 36.9 dB | extracted |
-| Phase margin, differential loop | 60 deg | 98.6 deg | 97.0 deg | 101.3 deg | extracted |
-| Phase margin, CMFB loop | 60 deg | 72.1 deg | 78.6 deg | 69.6 deg | extracted |
+| Phase margin, differential loop | 60 deg | 98.7 deg | 97.1 deg | 101.4 deg | extracted |
+| Phase margin, CMFB loop | 60 deg | 72.5 deg | 78.9 deg | 70.0 deg | extracted |
 | Power-down current | 100 nA | | | 45.7 nA | extracted |
 | Wake-up time from PD falling | 20 us | 9.2 us | 9.2 us | 9.2 us | extracted |
-| First 256-bit density after wake-up against the settled density | 1 %FS | 0 | 0 | 0.39 %FS | extracted |
-| SNDR in 3.9 kHz at -6 dBFS and 1007 Hz | 48 dB | 57.2 dB | 57.8 dB | 57.1 dB | model |
-| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0, 0, 0.39 %FS | 0.20, 0.20, 0 %FS | 0.20, 0, 0.20 %FS | model and extracted |
+| First 256-bit density after wake-up against the settled density | 1 %FS | 0 | 0 | 0 | extracted |
+| SNDR in 3.9 kHz at -6 dBFS and 1007 Hz | 48 dB | 57.7 dB | 58.4 dB | 56.9 dB | model |
+| Model against transistor density, x = -0.5, 0, +0.5 | 0.5 %FS | 0.20, 0.20, 0.20 %FS | 0.20, 0, 0 %FS | 0.20, 0.20, 0 %FS | model and extracted |
 | Decimator testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | RTL |
 | Decimator setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 241 ns and 0.096 ns | | | routed |
 | Decimator routing violations | 0 | 0 | | | routed |
@@ -69,8 +69,8 @@ The project's own rows hold: the input to reference charge weight error is 0.026
 falls (8 to 10), the comparator decides 0.25 mV correctly after an opposite decision at every
 corner (1 mV), D and DB never stand above half VDD together (largest product over VDD squared
 0.0041 to 0.0046, limit 0.25), and neither do SELP and SELN after a release (at most 0.0001).
-Every run reached its end at every corner. The SNDR stretch of 54 dB is met (57.1 dB at ff_hot).
-The offset stretch of 2 mV is missed (-3.23 to +3.21 mV) and listed in `signoff/pending`. The
+Every run reached its end at every corner. The SNDR stretch of 54 dB is met (56.9 dB at ff_hot).
+The offset stretch of 2 mV is missed (-3.16 to +3.39 mV) and listed in `signoff/pending`. The
 core's layout and its own rows are in the README (Core layout).
 
 The noise of the clocked circuit is an estimate, not a measurement, because ngspice has no
@@ -79,11 +79,11 @@ noise that Cs2 keeps when phase 1 ends, from a .noise run, and the amplifier's f
 the restore capacitor's kT/C, which nothing cancels, referred to the input through the loop. In
 band at the input they come to 120, 110 and 135 uV at tt, ss_cold and ff_hot (design notes,
 Noise estimate). The estimate enters the model as seeded Gaussian sequences, and without it the
-model reads 60.8 dB at tt.
+model reads 59.6 dB at tt.
 
 ## Plots
 
-Each plot is written by `python3 doc/plots.py` from the sign-off run of commit 63197ac, which the PNG
+Each plot is written by `python3 doc/plots.py` from the sign-off run of commit 4faa593, which the PNG
 names in its metadata.
 
 ![Model spectrum at tt](spectrum.png)

@@ -383,18 +383,22 @@ power at the input.
 
 The model bench prints each term in band and referred to the input, and takes the SNDR at
 -6 dBFS as the lowest over noise seeds 1 to 4. The table gives the model bench at each corner
-in the clean-clone CI runs of commits a9db672 and 63197ac, which read the same (Cs2 = 50 fF and
-Cf = 100 fF since commit eac5666).
+in the clean-clone CI run of commit 4faa593 (Cs2 = 50 fF and Cf = 100 fF since commit eac5666).
 
 | Term (uV in band at the input) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | kT/C of Cs | 36.0 | 31.7 | 39.3 |
-| kT/C of Cs2 | 89.5 | 83.1 | 98.6 |
-| Amplifier noise kept by Cs2 | 21.4 | 12.3 | 27.2 |
-| Flicker and restore noise | 67.6 | 64.1 | 79.1 |
+| kT/C of Cs2 | 89.5 | 83.0 | 98.6 |
+| Amplifier noise kept by Cs2 | 21.3 | 12.3 | 27.1 |
+| Flicker and restore noise | 67.5 | 64.1 | 79.1 |
 | Total | 119.6 | 110.3 | 135.1 |
-| SNDR over seeds 1 to 4 | 57.2 to 58.7 dB | 57.8 to 59.0 dB | 57.1 to 58.2 dB |
-| SNDR without noise | 60.8 dB | 60.7 dB | 60.6 dB |
+| SNDR over seeds 1 to 4 | 57.7 to 58.7 dB | 58.4 to 59.0 dB | 56.9 to 57.7 dB |
+| SNDR without noise | 59.6 dB | 60.7 dB | 60.1 dB |
+
+The CI run of commit a9db672, before the ota's pairs were routed alike, read the same terms
+within 0.1 uV and an SNDR of 57.2 to 58.7, 57.8 to 59.0 and 57.1 to 58.2 dB (60.8, 60.7 and
+60.6 dB without noise): the fitted loop gains move a little with the drawn wiring, and the
+SNDR of one 2^16-cycle run moves by a few tenths of a dB with them.
 
 On commit 22959b9, with Cs2 = 25 fF and Cf = 50 fF, the kT/C of Cs2 was 114.8, 109.5 and
 127.1 uV and the total 137.2, 129.6 and 155.4 uV, for an SNDR of 56.9 to 58.6 dB.
@@ -436,15 +440,16 @@ model at -6 dBFS, so the model carries no comparator hysteresis.
 
 The model is held to the transistors without noise, because the transistor transient carries
 none. The modulator bench gives these bit densities over 512 cycles in the clean-clone CI run of
-commit a9db672, the transistors first and the model second.
+commit 4faa593, the transistors first and the model second.
 
 | x | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -0.5 | 0.25000, 0.25000 | 0.25195, 0.25000 | 0.25195, 0.25000 |
-| 0 | 0.50000, 0.50000 | 0.50195, 0.50000 | 0.50000, 0.50000 |
-| +0.5 | 0.74805, 0.75195 | 0.75000, 0.75000 | 0.75000, 0.75195 |
+| -0.5 | 0.25195, 0.25000 | 0.24805, 0.25000 | 0.25195, 0.25000 |
+| 0 | 0.50195, 0.50000 | 0.50000, 0.50000 | 0.49805, 0.50000 |
+| +0.5 | 0.74805, 0.75000 | 0.75000, 0.75000 | 0.75000, 0.75000 |
 
-The largest difference is 2 bits, 0.39 %FS at tt and x = +0.5, against the 0.5 %FS row.
+The largest difference is 1 bit, 0.20 %FS, against the 0.5 %FS row. In the CI run of commit
+a9db672 it was 2 bits, 0.39 %FS at tt and x = +0.5.
 
 The first fit deck stepped the input a quarter into phase 1. At ss_cold the input gates then
 had only 250 ns to settle the step, so the fit left a residual of 84 uV (1.4 uV at tt) and
@@ -642,11 +647,12 @@ With the whole span, the second tracks read V2N to ntail 1.560 fF against 1.250 
 offset --corner tt --samples 0`) reads +0.101 mV against +0.098 mV before, so these couplings
 were not what sets it. Over 30 seeds at tt it reads -1.73 to +2.13 mV (sigma 1.09 mV, mean and
 3 sigma -3.16 to +3.39 mV) against -2.30 to +2.12 mV (sigma 1.07 mV); the extraction lists the
-devices in another order, so each seed draws its mismatch in another order too.
+devices in another order, so each seed draws its mismatch in another order too. The sign-off run
+of the clean-clone CI run of commit 4faa593 reads the same over its 30 seeds.
 
 The first integrator's pair is not routed alike: the Ci- bus reaches its drop through the
 channel between Cs+ and Cs- on the array's axis, and couples 0.86 fF to IPP, where no Ci+ wire
-comes near IPN (signoff's extraction of the CI run of commit 63197ac). It stays listed
+comes near IPN (signoff's extraction in the CI runs of commits 63197ac and 4faa593). It stays listed
 (route_pairs).
 
 ## Mirror fingers in the drawn ota
@@ -926,6 +932,16 @@ for the 30 offset seeds, 1054 for the three wake runs, 89 for the model's loop r
 logic and 17 for the comparator. The 10166 CPU-seconds miss the plan's 9000 and stay listed in
 signoff/pending (sim_cost); on 2 cores they are at least 5083 s of CI's 120 minutes (worked
 out, not run).
+
+The clean-clone CI run of commit 4faa593, the same way on the same machine, took 10422
+CPU-seconds for the sign-off runs (102 for the core, 10320 for the modulator) and 2675 s for the
+whole CI run, both configurations SIGNOFF PASS. Its nine 512-cycle runs took 664 to 760
+CPU-seconds each (307 to 319 timepoints a cycle, 3.41 to 3.54 Newton iterations a timepoint);
+ngspice reported 6694 CPU-seconds for the modulator bench with its loop runs, 1040 for the offset
+seeds, 1217 for the wake runs, 117 for the model's loop runs, 100 for the logic and 22 for the
+comparator. Between the two runs the circuit changed only by the ota's second tracks; how much
+of the difference of 256 CPU-seconds comes from them and how much from the spread between runs
+on one machine was not separated.
 
 The clean-clone CI run of commit 62469a6 took 7885 CPU-seconds for the sign-off runs of both
 configurations (84 for the core, 7801 for the modulator; the nine 512-cycle runs 5167 of them),
