@@ -675,6 +675,7 @@ proc draw_ota {} {
     set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.5)}]
     hw metal3 $yt $x1 $x2
     set ota(tracks,$net,$ch) [list $x1 $yt]
+    set ota(span,$ch,$net) [list $x1 $x2]
     if {[info exists trunk($net)]} {
       via via3 $trunk($net) $yt 0.2
       lappend ys($net) $yt
@@ -688,13 +689,8 @@ proc draw_ota {} {
   # Tie it by a via2 wherever a drop of the net crosses it, or by a via3 to the net's trunk.
   set second {3 ntail V2P 0.7 4 VBN AIP 1.0 5 ptail V2P 0.5}
   foreach {ch net partner keep} $second {
-    set span {}
-    foreach name [list $net $partner] {
-      set xs $ota(xs,$ch,$name)
-      if {[info exists trunk($name)]} { lappend xs $trunk($name) }
-      lappend span [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    }
-    lassign $span a1 a2 b1 b2
+    lassign $ota(span,$ch,$net) a1 a2
+    lassign $ota(span,$ch,$partner) b1 b2
     set x1 [expr {-min($a2, $b2)}]
     set x2 [expr {-max($a1, $b1)}]
     set x2 [expr {$x1 + $keep * ($x2 - $x1)}]

@@ -628,9 +628,9 @@ on the circuit of attempts 2 and 3 with the comparator of Break-before-make bit,
 In the drawn ota, AIP ran beside VBN in channel 4 and AIN did not, and V2P ran beside the NMOS
 and PMOS tails in channels 3 and 5 and V2N did not (Design review of rico_dsm, row 29). Each of
 those channels now holds a second track of the shared net on the other side of the pair: VBN
-above AIN in channel 4, and ntail and ptail below V2N in channels 3 and 5. Each second track runs over the
-mirror image of the span where the partner's track runs beside the net's own track, tied to the
-net by a via2 on a drop of the net or a via3 on its trunk. A second track at the bottom of a
+above AIN in channel 4, and ntail and ptail below V2N in channels 3 and 5. Each second track
+runs over the mirror image of the span where the partner's track runs beside the net's own
+track, tied to the net by a via2 on a drop of the net or a via3 on its trunk. A second track at the bottom of a
 channel also sees the contacts and drops of the row below, so the ntail and ptail tracks keep
 0.7 and 0.5 of that span, the lengths at which the extraction read the pairs alike. The ota
 grows from 76.0 x 59.1 um to 76.0 x 61.2 um. Magic's extraction of `make layout`, coupling of
@@ -904,8 +904,8 @@ each on the circuit of this change:
 
 The CPU-seconds of a run depend on how many runs share the machine. The 60 us deck of attempt
 10 took 90.3 CPU-seconds alone, 90.9 with four runs at once and 98 to 109 (103 on average) with
-eight at once on this 8-core machine: CI runs `signoff run` with -j 8, which adds about 14 % to
-every figure against a 2-core machine that runs two at once.
+eight at once on the 8-core machine of attempt 10. With -j 8, CI added about 14 % to every
+figure against a 2-core machine that runs two at once; CI now runs at most four at once.
 
 Over a whole sign-off run the share is larger. The clean-clone CI run of commit a9db672, with
 -j 8, took 12214 CPU-seconds for the sign-off runs (128 for the core, 12086 for the modulator)
