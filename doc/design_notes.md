@@ -942,6 +942,10 @@ seeds, 1217 for the wake runs, 117 for the model's loop runs, 100 for the logic 
 comparator. Between the two runs the circuit changed only by the ota's second tracks; how much
 of the difference of 256 CPU-seconds comes from them and how much from the spread between runs
 on one machine was not separated.
+The CI run of commit 1b191c7, which draws the same layout by a shorter route in
+layout/core.tcl, read the same figures for every row and took 9941 CPU-seconds (109 for the
+core, 9832 for the modulator; 512-cycle runs 666 to 730 CPU-seconds each) and 2564 s in all, so
+runs of one circuit on one machine spread by at least 481 CPU-seconds.
 
 The clean-clone CI run of commit 62469a6 took 7885 CPU-seconds for the sign-off runs of both
 configurations (84 for the core, 7801 for the modulator; the nine 512-cycle runs 5167 of them),
