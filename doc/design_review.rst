@@ -318,3 +318,10 @@ simulator's own diagnostics.
        routed alike. The offset with no mismatch is +0.10 mV at tt before and after.
      - offset with no mismatch on the drawn core.
      - in part
+   * - 30
+     - Documents gave an 8.3 to 8.7 cycle hold, missed BIT rising with RDY, left PD at
+       power-up open.
+     - minor
+     - State 8 to 9 cycles, BIT's rise with RDY, PD high through power-up.
+     - README, datasheet.
+     - yes

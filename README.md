@@ -40,13 +40,17 @@ passive integrator damps the loop, so one feedback path to the first integrator 
 | VCM | reference | 0.6 V |
 | IBIAS | current input | 100 nA into the macro, cut in power-down |
 | CLK | digital input | 1 MHz clock, phase 1 while high |
-| PD | digital input | high is power-down |
+| PD | digital input | high is power-down; hold it high until VDD is within its range |
 | BIT | digital output | density of ones (1 + x)/2 for an input of x full scales, low while held |
 | RDY | digital output | high while the loop runs |
 
-BIT changes shortly after each falling CLK edge and is stable from the middle of the low half of
-CLK until the next falling edge. After PD falls the loop is held for 8 CLK cycles; RDY then rises
-on a rising CLK edge, and the first decision follows half a cycle later.
+After PD falls the loop is held for 8 CLK cycles; RDY then rises on a rising CLK edge, and the
+first decision follows half a cycle later. BIT rises with RDY, half a cycle before the first
+decision; after that it changes only shortly after each falling CLK edge and is stable from the
+middle of the low half of CLK until the next falling edge. PD resets the wake-up counter, so hold
+PD high until VDD is within its range: with PD low during power-up the counter starts in whatever
+state the supply leaves it, the hold can be cut short or skipped, and the first conversions can
+be wrong.
 
 ## Results
 

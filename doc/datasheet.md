@@ -18,7 +18,7 @@ into 22-bit words.
 | VCM | reference | 0.6 V |
 | IBIAS | current input | 100 nA into the macro, cut in power-down |
 | CLK | digital input | 1 MHz, phase 1 while high |
-| PD | digital input | high is power-down |
+| PD | digital input | high is power-down; hold it high until VDD is within its range |
 | BIT | digital output | density of ones (1 + x)/2 for an input of x full scales, low while held |
 | RDY | digital output | high while the loop runs |
 
@@ -26,9 +26,15 @@ into 22-bit words.
 
 Phase 1 follows CLK high and phase 2 CLK low, with non-overlap gaps of 6.4 to 10.3 ns over the
 corners and early phases that open 6.8 to 12.0 ns ahead of the late ones. The comparator
-decides at the start of phase 2. BIT changes a few nanoseconds after each falling CLK edge and
-is stable from the middle of the low half of CLK to the next falling edge, so you can sample it
-on the rising edge, as rico_decim does.
+decides at the start of phase 2. BIT rises with RDY, half a cycle before the first decision;
+after that it changes only a few nanoseconds after each falling CLK edge and is stable from the
+middle of the low half of CLK to the next falling edge, so you can sample it on the rising edge,
+as rico_decim does. rico_decim clears its filter until its synchronised RDY is high, two rising
+edges after RDY, so no bit from before the first decision reaches its words.
+
+PD resets the wake-up counter. Hold PD high until VDD is within its range: with PD low during
+power-up the counter starts in whatever state the supply leaves it, the hold can be cut short or
+skipped, and the first conversions can be wrong.
 
 ## Modes
 
@@ -36,7 +42,7 @@ on the rising edge, as rico_decim does.
 |---|---|---|
 | Run | RDY high | one decision a cycle on BIT |
 | Power-down | PD high | IBIAS path open, every bias gate at its off rail, clocks stopped, BIT and RDY low |
-| Wake-up | PD falling | loop held for 8.3 to 8.7 cycles with Ci, Cf and the amplifier nodes parked on VCM, then RDY rises on a rising CLK edge and the first decision follows half a cycle later |
+| Wake-up | PD falling | loop held for 8 to 9 cycles, to the ninth rising CLK edge after PD falls, with Ci, Cf and the amplifier nodes parked on VCM, then RDY rises on that edge and the first decision follows half a cycle later |
 
 ## Figures
 
@@ -66,9 +72,10 @@ schematics. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passi
 The project's own rows hold: the input to reference charge weight error is 0.026, 0.107 and
 0.013 % (limit 0.2 %), gm/Id of the NMOS and PMOS input pairs is 25.9 and 30.3, 33.3 and 39.4,
 21.6 and 25.0 per volt (limit 20), the first reference connects 9.21 to 9.22 cycles after PD
-falls (8 to 10), the comparator decides 0.25 mV correctly after an opposite decision at every
-corner (1 mV), D and DB never stand above half VDD together (largest product over VDD squared
-0.0041 to 0.0046, limit 0.25), and neither do SELP and SELN after a release (at most 0.0001).
+falls 0.3 us after a rising CLK edge (8 to 10), the comparator decides 0.25 mV correctly after
+an opposite decision at every corner (1 mV), D and DB never stand above half VDD together
+(largest product over VDD squared 0.0041 to 0.0046, limit 0.25), and neither do SELP and SELN
+after a release (at most 0.0001).
 Every run reached its end at every corner. The SNDR stretch of 54 dB is met (56.9 dB at ff_hot).
 The offset stretch of 2 mV is missed (-3.16 to +3.39 mV) and listed in `signoff/pending`. The
 core's layout and its own rows are in the README (Core layout).

@@ -93,9 +93,10 @@ outputs from 28 to 17, and the pin buffers from 8 to 6. Every NAND and NOR stack
 - The first reworked wake_ctrl released the loop 7.2 cycles after PD fell when PD fell while
   CLK was high (release bench, tt), because the gated clock rose as PD fell and the counter took
   that as its first edge. The clock gate is now an OR of CLK, PD and RUN, so releasing PD can
-  only make it fall, and RUN rises on the ninth rising CLK edge after PD falls. The hold is 8.3
-  or 8.7 cycles for PD falling with CLK low or high (logic bench, every corner), and the first
-  reference connection comes 9.2 cycles after PD falls (release bench, every corner).
+  only make it fall, and RUN rises on the ninth rising CLK edge after PD falls. The hold is 8 to
+  9 cycles; it is 8.3 or 8.7 cycles for PD falling 0.3 us before or after a rising CLK edge
+  (logic bench, every corner), and the first reference connection comes 9.2 cycles after PD
+  falls (release bench, every corner).
 - The ff_hot logic run stopped with 'timestep too small' at the fifth count, with a NOR3 stack
   node 10 mV above VDD and a NAND3 stack node floating at 0.3 to 0.4 V. Moving q0 from the top to
   the bottom of the HOLD decoder's stack cured it, and so did 1 fF on the NOR3 stack nodes.
