@@ -88,7 +88,8 @@ Every run of every bench reached its end at every corner. Every bench drives CLK
 source with a point a tenth into each edge and points every 2 ns for 30 ns after it, and no
 bench reruns a stopped run (design notes, Why runs stop). The SNDR stretch of 54 dB is met. The
 offset stretch of 2 mV is missed and printed; it is listed in `signoff/pending`, which CI prints,
-with the sign-off runs' 10422 CPU-seconds against the plan's 9000, the device count of the
+with the sign-off runs' 9941 to 13166 CPU-seconds on two machines (CI runs of commits 1b191c7
+and 806c734) against the plan's 9000, the device count of the
 plan's simulation budget and the repairs of the design review not done yet. The planted faults
 (the loop released as PD falls, D and DB taken from the latch alone, the DAC's sense reversed,
 valid raised one word early) are each caught by their row.
