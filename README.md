@@ -47,10 +47,9 @@ passive integrator damps the loop, so one feedback path to the first integrator 
 After PD falls the loop is held for 8 CLK cycles; RDY then rises on a rising CLK edge, and the
 first decision follows half a cycle later. BIT rises with RDY, half a cycle before the first
 decision; after that it changes only shortly after each falling CLK edge and is stable from the
-middle of the low half of CLK until the next falling edge. PD resets the wake-up counter, so hold
-PD high until VDD is within its range: with PD low during power-up the counter starts in whatever
-state the supply leaves it, the hold can be cut short or skipped, and the first conversions can
-be wrong.
+middle of the low half of CLK until the next falling edge. PD resets the wake-up counter: with PD
+low during power-up the counter starts in whatever state the supply leaves it, the hold can be
+cut short or skipped, and the first conversions can be wrong.
 
 ## Results
 
@@ -89,10 +88,10 @@ source with a point a tenth into each edge and points every 2 ns for 30 ns after
 bench reruns a stopped run (design notes, Why runs stop). The SNDR stretch of 54 dB is met. The
 offset stretch of 2 mV is missed and printed; it is listed in `signoff/pending`, which CI prints,
 with the sign-off runs' 9941 to 13166 CPU-seconds on two machines (CI runs of commits 1b191c7
-and 806c734) against the plan's 9000, the device count of the
-plan's simulation budget and the repairs of the design review not done yet. The planted faults
-(the loop released as PD falls, D and DB taken from the latch alone, the DAC's sense reversed,
-valid raised one word early) are each caught by their row.
+and 806c734) against the plan's 9000, the device count of the plan's simulation budget and the
+repairs of the design review not done yet. The planted faults (the loop released as PD falls, D
+and DB taken from the latch alone, the DAC's sense reversed, valid raised one word early) are
+each caught by their row.
 
 ## Using it
 

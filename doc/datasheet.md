@@ -32,9 +32,9 @@ middle of the low half of CLK to the next falling edge, so you can sample it on 
 as rico_decim does. rico_decim clears its filter until its synchronised RDY is high, two rising
 edges after RDY, so no bit from before the first decision reaches its words.
 
-PD resets the wake-up counter. Hold PD high until VDD is within its range: with PD low during
-power-up the counter starts in whatever state the supply leaves it, the hold can be cut short or
-skipped, and the first conversions can be wrong.
+PD resets the wake-up counter: with PD low during power-up the counter starts in whatever state
+the supply leaves it, the hold can be cut short or skipped, and the first conversions can be
+wrong.
 
 ## Modes
 

@@ -948,10 +948,9 @@ layout/core.tcl, read the same figures for every row and took 9941 CPU-seconds (
 core, 9832 for the modulator; 512-cycle runs 666 to 730 CPU-seconds each) and 2564 s in all, so
 runs of one circuit on one machine spread by at least 481 CPU-seconds.
 
-The clean-clone CI run of commit 806c734, which changes only the README, the datasheet and the
-design notes, ran on a slower machine (8 cores, the same -j 4 and empty HOME). Every row read the
-same as in the run of 4faa593, and both configurations ended SIGNOFF PASS, but the sign-off runs
-took 13166 CPU-seconds (117 for the core, 13049 for the modulator) and 3393 s in all. Its nine
+The clean-clone CI run of commit 806c734, which changes only documents, ran on a slower
+machine (8 cores, the same -j 4 and empty HOME). Every row read the same as in the run of
+4faa593, and both configurations ended SIGNOFF PASS, but the sign-off runs took 13166 CPU-seconds (117 for the core, 13049 for the modulator) and 3393 s in all. Its nine
 512-cycle runs took 875 to 1035 CPU-seconds each at the same work as before (307 to 319
 timepoints a cycle, 3.41 to 3.54 Newton iterations a timepoint), so this machine takes about 30 %
 more CPU time for each iteration. On 2 cores of this speed the sign-off runs would take at least
